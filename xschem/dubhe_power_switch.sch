@@ -1,0 +1,67 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {header: W = 9 um, L = 0.18 um. Off current 0.73 nA/um at ff, 1.32 V, 70 C (2.5 nA/um at 0.13 um),
+so about 6.6 nA with VDDP collapsed. On resistance 250 ohm at ff, 385 ohm at ss.} -260 -330 0 0 0.25 0.25 {}
+T {footer: W = 40 um, L = 0.13 um, sized for a read of 16 cells (16 x 75 uA at ff) to raise VSSA
+by about 20 mV. Its off current at VSSA (0.5 nA/um at ff) is then well above 20 percent of the array
+current, so the clamp is sized with the footer leaking beside it.} -260 190 0 0 0.25 0.25 {}
+T {clamp: two diode-connected devices of W = 0.3 um in series hold VSSA near 0.42 V at ff, 1.32 V, 70 C.
+0.3 um carries less than 0.15 um at this bias (narrow-width effect).} 200 -60 0 0 0.25 0.25 {}
+C {iopin.sym} -440 -200 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -440 -170 0 0 {name=p2 lab=VDDP}
+C {iopin.sym} -440 -140 0 0 {name=p3 lab=VSSA}
+C {iopin.sym} -440 -110 0 0 {name=p4 lab=VSS}
+C {iopin.sym} -440 -80 0 0 {name=p5 lab=HDR_B}
+C {iopin.sym} -440 -50 0 0 {name=p6 lab=FTR}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=Mheader
+l=0.18u
+w=9u
+ng=6
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -230 0 1 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -170 0 1 {name=l2 sig_type=std_logic lab=VDDP}
+C {lab_pin.sym} -20 -200 0 0 {name=l3 sig_type=std_logic lab=HDR_B}
+C {lab_pin.sym} 20 -200 0 1 {name=l4 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=Mfooter
+l=0.13u
+w=40u
+ng=20
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 70 0 1 {name=l5 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 20 130 0 1 {name=l6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 100 0 0 {name=l7 sig_type=std_logic lab=FTR}
+C {lab_pin.sym} 20 100 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 40 0 0 {name=Mclamp_top
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 10 0 1 {name=l9 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 320 70 0 1 {name=l10 sig_type=std_logic lab=clamp_mid}
+C {lab_pin.sym} 280 40 0 0 {name=l11 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 320 40 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 140 0 0 {name=Mclamp_bottom
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 110 0 1 {name=l13 sig_type=std_logic lab=clamp_mid}
+C {lab_pin.sym} 320 170 0 1 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 140 0 0 {name=l15 sig_type=std_logic lab=clamp_mid}
+C {lab_pin.sym} 320 140 0 1 {name=l16 sig_type=std_logic lab=VSS}
