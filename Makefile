@@ -27,7 +27,7 @@ build/.xschem-home:
 
 # whole-macro benches, typed out by benches/stimulus.py
 STIMULUS_BENCHES := func access read_power wake retention startup
-HOLD := 20e-3
+HOLD := 100e-3
 
 benches: build/dubhe_bitcell.spice
 	for bench in $(STIMULUS_BENCHES); do \

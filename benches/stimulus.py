@@ -11,6 +11,8 @@ from pathlib import Path
 PERIOD = 20e-9
 EDGE = 100e-12
 LAUNCH = 0.3e-9
+RAMP_POINTS = 160
+RAMP_STEP = 0.25e-9
 WORDS = 16
 BITS = 16
 
@@ -155,17 +157,19 @@ def netlist(stimulus, title, generator_note):
     return out
 
 
-def power_up_state(seed=2026):
+def power_up_state(seed=2026, high=1):
     """Cells power up in a fixed pseudo-random pattern. Without it the symmetric cells
     sit at their metastable point and draw crowbar current until they resolve together.
-    Both nodes are set, because the transient starts from these values (uic)."""
+    Both nodes are set, because the transient starts from these values (uic). A bench
+    whose supplies start at 0 sets the high node to a small imbalance instead."""
     out = ["* cells power up in a fixed scattered pattern, not at their metastable point"]
     state = seed
     for column in range(BITS):
         for row in range(WORDS):
             state = (1103515245 * state + 12345) % (1 << 31)
-            low, high = ("q", "qb") if (state >> 16) & 1 else ("qb", "q")
-            out.append(f".ic v(xdut.xarray.xcol{column}.xcell{row}.{low})=0 v(xdut.xarray.xcol{column}.xcell{row}.{high})=1")
+            low, high_node = ("q", "qb") if (state >> 16) & 1 else ("qb", "q")
+            out.append(f".ic v(xdut.xarray.xcol{column}.xcell{row}.{low})=0 "
+                       f"v(xdut.xarray.xcol{column}.xcell{row}.{high_node})={high:g}")
     return out
 
 
@@ -458,6 +462,44 @@ def write_wake(path, hold):
     Path(path).write_text("\n".join(out) + "\n")
 
 
+PATH_FIGURES = ("i_header_na", "i_bitline_na", "i_cells_na", "i_footer_na", "i_clamp_na", "footer_share_pct")
+
+
+def device(path, model):
+    return f"@n.xdut.{path}.n{model}"
+
+
+def path_currents(at):
+    """Each path of the retention budget at the end of the hold, from the devices' own currents.
+
+    VDD feeds the header, the precharge devices (held on, so their current is all that leaves
+    through the bitlines, gate current included) and the cells, which take the rest. The
+    array's current returns to VSS through the footer's off current and the clamp."""
+    header = device("xswitch.xmheader", "sg13_lv_pmos")
+    footer = device("xswitch.xmfooter", "sg13_lv_nmos")
+    clamp = device("xswitch.xmclamp_top", "sg13_lv_nmos")
+    precharge = [device(f"xarray.xcol{column}.xprecharge.{name}", "sg13_lv_pmos")
+                 for column in range(BITS) for name in ("xmbl", "xmblb")]
+    saves = [f"{header}[ids]", f"{header}[igs]", f"{footer}[ids]", f"{clamp}[ids]"]
+    saves += [f"{name}[{part}]" for name in precharge for part in ("ids", "igs")]
+    out = [f"meas tran header_ids find {header}[ids] at={ns(at)}",
+           f"meas tran header_igs find {header}[igs] at={ns(at)}",
+           f"meas tran footer_ids find {footer}[ids] at={ns(at)}",
+           f"meas tran clamp_ids find {clamp}[ids] at={ns(at)}",
+           "let bitline = 0"]
+    for i, name in enumerate(precharge):
+        out += [f"meas tran precharge{i}_ids find {name}[ids] at={ns(at)}",
+                f"meas tran precharge{i}_igs find {name}[igs] at={ns(at)}",
+                f"let bitline = bitline + abs(precharge{i}_ids) + abs(precharge{i}_igs)"]
+    out += ["let i_header_na = (abs(header_ids) + abs(header_igs)) * 1e9",
+            "let i_bitline_na = bitline * 1e9",
+            "let i_cells_na = i_retention_na - i_header_na - i_bitline_na",
+            "let i_footer_na = abs(footer_ids) * 1e9",
+            "let i_clamp_na = abs(clamp_ids) * 1e9",
+            "let footer_share_pct = 100 * i_footer_na / (i_footer_na + i_clamp_na)"]
+    return out, " ".join(saves)
+
+
 def write_retention(path, hold):
     s, hold_end = sleep_bench(hold, wake=False)
     out = with_preload(netlist(s, "dubhe-retain retention: settled sleep current", "retention"), checkerboard)
@@ -466,14 +508,17 @@ def write_retention(path, hold):
     body += ["let settled = settled_hold",
              f"meas tran ivdd avg i(vvdd) {window}",
              f"meas tran ivddc avg i(vvddc) {window}",
-             f"meas tran iclampless avg i(vvdd) {window}",
              "let i_retention_na = abs(ivdd) * 1e9",
              "let i_sequencer_na = abs(ivddc) * 1e9",
              "let vssa_mv = vssa_hold_mv",
              "let vddp_mv = vddp_hold_mv"]
-    body += gated([("i_retention_na", "&i_retention_na"), ("i_sequencer_na", "&i_sequencer_na"),
-                   ("vssa_mv", "&vssa_mv"), ("vddp_mv", "&vddp_mv")])
-    out += control(s, hold, body, "i(vvdd) i(vvddc)")
+    paths, saves = path_currents(hold_end)
+    body += paths
+    figures = [("i_retention_na", "&i_retention_na"), ("i_sequencer_na", "&i_sequencer_na"),
+               ("vssa_mv", "&vssa_mv"), ("vddp_mv", "&vddp_mv")]
+    figures += [(name, f"&{name}") for name in PATH_FIGURES]
+    body += gated(figures)
+    out += control(s, hold, body, f"i(vvdd) i(vvddc) {saves}")
     Path(path).write_text("\n".join(out) + "\n")
 
 
@@ -492,10 +537,13 @@ def write_startup(path):
     s = startup_bench()
     out = netlist(s, "dubhe-retain startup: supply ramp, reset released just after an edge", "startup")
     text = "\n".join(out)
-    # supplies ramp from 0 over 40 ns; RST_N releases 100 ps after the edge (R6)
+    # supplies ramp from 0 over 40 ns with a point every 0.25 ns; each point is a
+    # breakpoint, which keeps ngspice's step short while the cells resolve
+    points = [f"{RAMP_STEP * i * 1e9:.2f}n {{{i / RAMP_POINTS:.6g}*vdd}}" for i in range(RAMP_POINTS + 1)]
+    ramp = "\n".join("+ " + " ".join(points[i:i + 8]) for i in range(0, len(points), 8))
     for name in ("vvdd vdd_src 0 {vdd}", "vvddc vddc_src 0 {vdd}", "vbench vbench 0 {vdd}"):
         head = name.rsplit(" ", 1)[0]
-        text = text.replace(name, f"{head} pwl(0 0 40n {{vdd}})")
+        text = text.replace(name, f"{head} pwl(\n{ramp}\n+ )")
     release = s.marks["release_edge"]
     old = f"{ns(release + LAUNCH)} 0 {ns(release + LAUNCH + EDGE)} {{1*vdd}}"
     if old not in text:
@@ -504,7 +552,10 @@ def write_startup(path):
     text = text.replace(".include spice/dubhe_retain.sp",
                         ".include spice/dubhe_retain.sp\n\n* RST_N releases this long after the edge (R6); sweep it with --at release_offset=...\n.param release_offset=100p")
     out = text.split("\n")
+    # cells start 50 mV apart in a scattered pattern, standing in for their mismatch;
+    # at their metastable point they hold VSSA near 0.7 V until the footer turns on
     out = [line for line in out if not line.startswith(".ic ")]
+    out += power_up_state(high=0.05)
     body = ["let vhalf = vddsample / 2",
             f"meas tran released when v(rst_n)=$&vhalf rise=1 from={ns(release)}",
             f"meas tran ready_at when v(ready)=$&vhalf rise=1 from={ns(release)}",

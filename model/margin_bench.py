@@ -134,7 +134,7 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    vssa = float(os.environ.get("SIGNOFF_VSSA") or 0.0)
+    vssa = float(os.environ.get("SIGNOFF_VSSA") or margin_decks.READ_VSSA)
     seed = int(os.environ.get("SIGNOFF_SEED") or POPULATION_SEED)
     temp = float(os.environ["SIGNOFF_TEMP"])
     if not re.search(rf"(?m)^\.temp\s+{temp:g}\s*$", header.read_text()):

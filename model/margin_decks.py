@@ -12,6 +12,8 @@ from cell_netlist import CELL
 
 STEP = 0.004
 AGEING_SHIFT = 0.05
+# array source during a read: the worst row-read VSSA peak of access over the five corners, rounded up
+READ_VSSA = 0.025
 DEVICE_MODEL = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
 
 

@@ -10,7 +10,7 @@ The 6T bitcell (dubhe_bitcell) is checked for read stability with an analytical 
 | pull-down | XMpdl, XMpdr | 0.30 | 0.13 | 19.75 |
 | access | XMaxl, XMaxr | 0.15 | 0.13 | 27.93 |
 
-The lengths and widths come from the leakage sweep (doc/retention_operating_point.md). Threshold sigma is A_VT over the root of W L, with the kit's mismatch parameters sg13g2_lv_nmos_delvto_mm = 3.9 mV um and sg13g2_lv_pmos_delvto_mm = 2.2 mV um (libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib, used by the mos_*_mismatch sections of cornerMOSlv.lib). The kit's mismatch also varies mobility (factuo, 0.5 % um), width (4 nm) and length (2 nm). The model leaves these out, and the populations include them.
+The lengths and widths come from the leakage sweep (the design note Retention operating point). Threshold sigma is A_VT over the root of W L, with the kit's mismatch parameters sg13g2_lv_nmos_delvto_mm = 3.9 mV um and sg13g2_lv_pmos_delvto_mm = 2.2 mV um (libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib, used by the mos_*_mismatch sections of cornerMOSlv.lib). The kit's mismatch also varies mobility (factuo, 0.5 % um), width (4 nm) and length (2 nm). The model leaves these out, and the populations include them.
 
 ## Read margin
 

@@ -11,3 +11,9 @@ The benches start the transient from initial conditions (`uic`), and a `.ic` tha
 ## Fix
 
 benches/stimulus.py sets both storage nodes of every cell by `.ic`: a fixed scattered pattern for func and access, and the stored pattern for the benches that start with data (read_power, wake, retention). No design change was needed.
+
+## The same failure in startup
+
+startup ramps VDD and VDDC from 0 over 40 ns, so its cells cannot start at full levels, and its first deck set no `.ic` at all. The cells then sat at their metastable point through the whole reset and drew enough crowbar current through the clamp to hold VSSA at 0.72 V and rising, and the run stopped with "timestep too small" either during the ramp (13 ns at tt, VDD near 0.39 V) or just after the footer turned on and all 256 cells tried to resolve at once (121 ns).
+
+startup now starts each cell 50 mV apart in the same scattered pattern, standing in for its mismatch, and the ramp carries a point every 0.25 ns. Each point is a breakpoint, which keeps ngspice's step short while the cells resolve. Either alone still failed: the imbalance alone stopped at 9 ns in the ramp, and the finer ramp alone at 130 ns. Together they give t_ready = 60.8 ns at tt in 115 s, the same with an imbalance of 200 mV. A 0.1 ns largest step also passed the ramp, but it would have taken about 20 minutes for the whole bench.

@@ -131,7 +131,7 @@ VSSA settles at 414 mV at ff. As expected, the NMOS clamp follows the pull-down 
 | sense-amplifier input gates and other bitline paths | 5 | 3.6 + up to 141 |
 | total of the measured paths, sense inputs left out | 95 | 42.6 |
 
-Without the sense amplifier, the measured paths leave 77 nA below the 120 nA limit. An lv NMOS input pair on the bitlines can take all of it and more (see doc/failure_sense_gate_tunnelling.md).
+Without the sense amplifier, the measured paths leave 77 nA below the 120 nA limit. An lv NMOS input pair on the bitlines can take all of it and more (see the failure note Sense-amplifier inputs: gate tunnelling in sleep).
 
 ## Footer
 
@@ -145,7 +145,7 @@ Without the sense amplifier, the measured paths leave 77 nA below the 120 nA lim
 
 The width for 20 mV is the width that keeps 16 read currents at once to a 20 mV drop across the footer. Command: `make -C sim/leakage switch` (switch_devices.py).
 
-The lv footer cannot meet both of its rules. At ff, a read of one whole row needs 41 um for 20 mV, while the off current at VSSA must stay below 20% of the array current (6.6 nA), which allows 13 um. The 40 um footer keeps the read rule and leaks 22.7 nA at the settled point, 69% of the current leaving VSSA. The clamp is sized with that leakage in place, so VSSA still lands at 414 mV at ff. See doc/failure_footer_sizing.md.
+The lv footer cannot meet both of its rules. At ff, a read of one whole row needs 41 um for 20 mV, while the off current at VSSA must stay below 20% of the array current (6.6 nA), which allows 13 um. The 40 um footer keeps the read rule and leaks 22.7 nA at the settled point, 69% of the current leaving VSSA. The clamp is sized with that leakage in place, so VSSA still lands at 414 mV at ff. See the failure note Footer: the lv device cannot meet both sizing rules.
 
 VSSA peak during a read of row 0 (all 16 columns, wordline pulse of 1.5 ns, 40 fF on each bitline, footer on):
 
