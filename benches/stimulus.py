@@ -414,6 +414,11 @@ def sleep_bench(hold, wake=True):
     return s, hold_end
 
 
+def waveforms(name, vectors):
+    """Waveforms for the datasheet's plots, written into the run folder."""
+    return ["set wr_singlescale", "set wr_vecnames", f"wrdata {name} {vectors}"]
+
+
 def wake_pattern(word):
     return 0xFFFF if word == 7 else checkerboard(word)
 
@@ -446,18 +451,20 @@ def write_wake(path, hold):
     out = text.split("\n")
     first = s.marks["first_read"]
     body = settle_check("hold", hold_end, hold / 10)
-    body += ["let settled = settled_hold", "let vhalf = vddsample / 2",
-             f"meas tran pd_fall when v(pd)=$&vhalf fall=1 from={ns(last_high)} to={ns(fall_edge)}"]
+    # delays by trig and targ: measured times near 0.1 s keep too few digits to subtract
+    body += ["let settled = settled_hold", "let vhalf = vddsample / 2"]
     for j in range(BITS):
-        body.append(f"meas tran q{j}_valid when v(q{j})=$&vhalf rise=1 from={ns(first)} to={ns(first + s.period)}")
-    body += chain("q_valid", [f"q{j}_valid" for j in range(BITS)], "gt")
+        body.append(f"meas tran q{j}_delay trig v(pd) val=$&vhalf fall=1 td={ns(last_high)}"
+                    f" targ v(q{j}) val=$&vhalf rise=1 td={ns(first)}")
+    body += chain("q_delay", [f"q{j}_delay" for j in range(BITS)], "gt")
     body += [f"meas tran vssa_peak max v(xdut.vssa) from={ns(last_high)} to={ns(first + s.period)}",
-             "let t_wake_ns = (q_valid - pd_fall) * 1e9",
+             "let t_wake_ns = q_delay * 1e9",
              "let vssa_peak_mv = vssa_peak * 1000"]
     body += read_checks(s)
     body += ["print t_wake_ns vssa_peak_mv bits_correct"]
     body += gated([("t_wake_ns", "&t_wake_ns"), ("vssa_peak_mv", "&vssa_peak_mv"), ("wake_bits_correct", "&bits_correct")])
     body = [line for line in body if not line.startswith("print t_wake_ns")]
+    body += waveforms("wake_waveforms.txt", "v(pd) v(ready) v(xdut.vssa) v(xdut.vddp) v(q0) v(q1)")
     out += control(s, hold, body, "v(pd)")
     Path(path).write_text("\n".join(out) + "\n")
 
@@ -518,6 +525,7 @@ def write_retention(path, hold):
                ("vssa_mv", "&vssa_mv"), ("vddp_mv", "&vddp_mv")]
     figures += [(name, f"&{name}") for name in PATH_FIGURES]
     body += gated(figures)
+    body += waveforms("retention_waveforms.txt", "v(xdut.vssa) v(xdut.vddp) i(vvdd)")
     out += control(s, hold, body, f"i(vvdd) i(vvddc) {saves}")
     Path(path).write_text("\n".join(out) + "\n")
 

@@ -47,7 +47,8 @@ carried into the design and the test or run that covers it.
      - high
      - Two diode-connected lv NMOS in series; lengths from a leakage sweep; the
        budget rebuilt from the measured settled point.
-     - retention prints VSSA, VDDP and the pin currents; the sweep and the
+     - retention prints VSSA, VDDP, the pin currents and the current of each
+       path of the budget from the devices themselves; the sweep and the
        per-path currents are in the retention operating point note.
    * - R5
      - Sleep settles on leakage time constants, so a bench with CLK running
@@ -89,7 +90,9 @@ carried into the design and the test or run that covers it.
      - A read turns on 16 cells at once and the footer's drop raises VSSA,
        which the isolated-cell read margin leaves out.
      - medium
-     - The footer is sized for the drop as well as its leakage, and the margin
-       model and read_margin take VSSA as a parameter.
-     - access reports the VSSA peak of a 16-column read; read_margin runs at
-       that VSSA.
+     - The footer is 40 um, sized for the drop as well as its leakage, and the
+       margin model and read_margin take VSSA as a parameter. The worst row-read
+       peak over the corners is 19.1 mV (ff), so read_margin and its aged form
+       run with VSSA at 25 mV.
+     - access reports the VSSA peak of a 16-column read at every corner;
+       read_margin and read_margin_aged run at 25 mV.

@@ -183,10 +183,29 @@ C {lab_pin.sym} 2020 170 0 0 {name=p103 lab=BL}
 C {lab_pin.sym} 1980 200 0 0 {name=p104 lab=ISO}
 C {lab_pin.sym} 2020 230 0 0 {name=p105 lab=inl}
 C {lab_pin.sym} 2020 200 0 0 {name=p106 lab=VDD}
-T {input isolation, off in sleep: the input gates then drift down to their channel and stop tunnelling. 0.3 um keeps its off current near 0.2 nA at ff; 0.6 um keeps the input time constant near 0.15 ns} 2060 190 0 0 0.2 0.2 {}
+T {input isolation, off while ISO is high, so the input gates stop tunnelling in sleep. 0.3 um keeps its off current near 0.2 nA at ff; 0.6 um keeps the input time constant near 0.15 ns} 2060 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 320 0 0 {name=MISR l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 290 0 0 {name=p107 lab=BLB}
 C {lab_pin.sym} 1980 320 0 0 {name=p108 lab=ISO}
 C {lab_pin.sym} 2020 350 0 0 {name=p109 lab=inr}
 C {lab_pin.sym} 2020 320 0 0 {name=p110 lab=VDD}
 T {as MISL} 2060 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -300 0 0 {name=MCLR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 -330 0 0 {name=p111 lab=qs}
+C {lab_pin.sym} 2780 -300 0 0 {name=p112 lab=ISO}
+C {lab_pin.sym} 2820 -270 0 0 {name=p113 lab=VSS}
+C {lab_pin.sym} 2820 -300 0 0 {name=p114 lab=VSS}
+T {clears the latch to Q = 0 while isolated, so Q leaves isolation at 0 and the first read after wake drives every bit.
+1 um beats the nand pull-up of 1.12 um at power-down; in sleep its gate tunnels about 0.6 nA into VDDC at ff} 2860 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 450 0 0 {name=MPDL l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 420 0 0 {name=p115 lab=inl}
+C {lab_pin.sym} 1980 450 0 0 {name=p116 lab=ISO}
+C {lab_pin.sym} 2020 480 0 0 {name=p117 lab=VSS}
+C {lab_pin.sym} 2020 450 0 0 {name=p118 lab=VSS}
+T {holds the isolated input at 0: a floating input stopped ngspice at every ISO edge. Minimum size, it only carries the isolation device's off current} 2060 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 570 0 0 {name=MPDR l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 540 0 0 {name=p119 lab=inr}
+C {lab_pin.sym} 1980 570 0 0 {name=p120 lab=ISO}
+C {lab_pin.sym} 2020 600 0 0 {name=p121 lab=VSS}
+C {lab_pin.sym} 2020 570 0 0 {name=p122 lab=VSS}
+T {as MPDL} 2060 560 0 0 0.2 0.2 {}
