@@ -10,6 +10,8 @@ from pathlib import Path
 
 PERIOD = 20e-9
 EDGE = 100e-12
+GRID_STEP = 50e-12
+GRID_SPAN = 4e-9
 LAUNCH = 0.3e-9
 RAMP_POINTS = 160
 RAMP_STEP = 0.25e-9
@@ -97,6 +99,26 @@ class Stimulus:
             points += [(when, 1 - value), (when + EDGE, value)]
         return points
 
+    def level_at(self, name, when):
+        value = self.levels[name][0][1]
+        for change, level in self.levels[name][1:]:
+            if change < when:
+                value = level
+        return value
+
+    def sequencer_steps(self):
+        """Edges at which the power-down ladder changes state, from PD and RST_N at each edge."""
+        state, steps = 0, []
+        for edge in self.edges:
+            if not self.level_at("rst_n", edge):
+                state = 0
+                continue
+            after = max(state - 1, 0) if self.level_at("pd", edge) else min(state + 1, 3)
+            if after != state:
+                steps.append(edge)
+            state = after
+        return steps
+
     @property
     def end(self):
         return self.time
@@ -142,6 +164,7 @@ def netlist(stimulus, title, generator_note):
         out.append(format_pwl(pin, points))
         out.append(f"xdrive_{pin} {pin} {pin}_src vbench 0 sg13g2_buf_2")
     out.append("")
+    out += step_grid(stimulus.sequencer_steps())
     q_pins = " ".join(f"q{j}" for j in range(BITS - 1, -1, -1))
     d_pins = " ".join(f"d{j}" for j in range(BITS - 1, -1, -1))
     out.append(f"xdut vdd vddc 0 clk rst_n pd ce we a3 a2 a1 a0 {d_pins} {q_pins} ready dubhe_retain")
@@ -155,6 +178,20 @@ def netlist(stimulus, title, generator_note):
     out.append("")
     out += power_up_state()
     return out
+
+
+def step_grid(steps):
+    """Breakpoints every 50 ps for 4 ns after each sequencer step. Left to itself ngspice
+    crosses the ISO and header edges in 0.2 ns steps and then cannot converge."""
+    points = ["0 0"]
+    for step in steps:
+        for k in range(int(round(GRID_SPAN / GRID_STEP))):
+            points.append(f"{ns(step + k * GRID_STEP)} {'1u' if k % 2 else '0'}")
+    lines = ["* time-step grid after each sequencer step, not connected to the macro"]
+    lines.append("vstep_grid step_grid 0 pwl(")
+    lines += ["+ " + " ".join(points[k:k + 8]) for k in range(0, len(points), 8)]
+    lines += ["+ )", "rstep_grid step_grid 0 1meg", ""]
+    return lines
 
 
 def power_up_state(seed=2026, high=1):
@@ -525,7 +562,7 @@ def write_retention(path, hold):
                ("vssa_mv", "&vssa_mv"), ("vddp_mv", "&vddp_mv")]
     figures += [(name, f"&{name}") for name in PATH_FIGURES]
     body += gated(figures)
-    body += waveforms("retention_waveforms.txt", "v(xdut.vssa) v(xdut.vddp) i(vvdd)")
+    body += waveforms("retention_waveforms.txt", "v(pd) v(xdut.vssa) v(xdut.vddp) i(vvdd)")
     out += control(s, hold, body, f"i(vvdd) i(vvddc) {saves}")
     Path(path).write_text("\n".join(out) + "\n")
 

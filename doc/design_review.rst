@@ -77,7 +77,10 @@ carried into the design and the test or run that covers it.
        flip-flops on CLK and so changes just after one.
      - low
      - The budget counts the full extra cycle.
-     - wake launches PD 100 ps after an edge.
+     - wake launches PD 100 ps after an edge. Swept outside CI at ss
+       (`signoff sim signoff/dubhe.toml wake --corner ss --at pd_offset=...`),
+       the wake time is 83.9, 79.0, 74.0 and 64.3 ns with PD 0.1, 5, 10 and
+       19.7 ns after the edge, so just after the edge is the worst case.
    * - S1
      - A 1 mV/us slope test passes at once at ss and 0 C, where VSSA rises by
        0.4 V over milliseconds, so sleeping benches would measure an

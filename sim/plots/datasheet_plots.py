@@ -71,8 +71,9 @@ def plot_wake(folder, out, label):
 def plot_sleep(folder, out, label):
     wave = read_waveforms(Path(folder) / "retention_waveforms.txt")
     time = wave["time"]
-    later = time > 1e-9
-    t = time[later] * 1e3
+    pd_rise = crossing(time, wave["v(pd)"], wave["v(pd)"].max() / 2, falling=False)
+    later = time > pd_rise + 1e-9
+    t = (time[later] - pd_rise) * 1e3
     figure, axes = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True)
     axes[0].semilogx(t, wave["v(xdut.vssa)"][later], label="VSSA")
     axes[0].semilogx(t, wave["v(xdut.vddp)"][later], label="VDDP")
@@ -81,7 +82,7 @@ def plot_sleep(folder, out, label):
     current = np.abs(wave["i(vvdd)"][later]) * 1e9
     axes[1].loglog(t, np.maximum(current, 1e-3))
     axes[1].set_ylabel("VDD current (nA)")
-    axes[1].set_xlabel("time (ms)")
+    axes[1].set_xlabel("time from PD rising (ms)")
     axes[0].set_title(f"Sleep entry and hold, {label}", fontsize=10)
     for axis in axes:
         axis.grid(alpha=0.3, which="both")

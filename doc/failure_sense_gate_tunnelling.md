@@ -22,3 +22,5 @@ A PMOS input pair does not work here, because with the bitlines precharged to VD
 ## Fix
 
 The lv NMOS input pair stays, for its offset, and each input now sits behind an lv PMOS isolation device (0.6/0.3 um, gate on ISO, well on VDD) inside dubhe_sense_amp. While the macro is active ISO is low and the PMOS passes the bitline to the gate with a time constant of about 0.15 ns. In sleep ISO is high, the PMOS is off, and the floating input gate discharges through its own tunnelling until that current equals the PMOS's off current of about 0.2 nA at ff. The sense amplifier's ports become BL BLB SAE ISO Q VDD VDDP VSS, since the isolation devices need ISO and their wells need the always-on VDD. The retention bench measures the result on the whole macro.
+
+The floating input later stopped ngspice at ISO edges (failure note Non-convergence when ISO falls), so a minimum NMOS with its gate on ISO now holds each isolated input at 0. The isolation device's off current then flows to VSS through that NMOS instead of charging the gate, and the input pair sees no voltage across its oxide in sleep.
