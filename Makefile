@@ -41,7 +41,7 @@ check-generated: benches sequencer
 	git diff --exit-code -- benches rtl/dubhe_sequencer.spice
 
 sequencer:
-	$(MAKE) -C rtl sequencer
+	$(MAKE) -B -C rtl sequencer
 
 sim: netlist
 	signoff sim signoff/dubhe.toml func --corner tt

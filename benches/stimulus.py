@@ -563,7 +563,7 @@ def write_retention(path, hold):
     figures += [(name, f"&{name}") for name in PATH_FIGURES]
     body += gated(figures)
     body += waveforms("retention_waveforms.txt", "v(pd) v(xdut.vssa) v(xdut.vddp) i(vvdd)")
-    out += control(s, hold, body, f"i(vvdd) i(vvddc) {saves}")
+    out += control(s, hold, body, f"v(pd) i(vvdd) i(vvddc) {saves}")
     Path(path).write_text("\n".join(out) + "\n")
 
 

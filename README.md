@@ -44,7 +44,30 @@ The leaf cells are xschem schematics in xschem/. Everything above them is hand-w
 
 ## Results
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | At | Source | Status |
+|---|---|---:|---|---|---|
+| Function, typical (bits read back) | 512 | 512 | tt | schematic | met |
+| Function, every corner (bits read back) | 512 | 512 | all five corners | schematic | met |
+| Read access, wordline rise to Q | at most 4 ns | 2.645 ns | ss | schematic | met on the schematic; the row asks for the extracted column, which is not drawn yet |
+| Bitline split at sense enable | at least 60 mV | 1026 mV | sf | schematic | met |
+| Read margin, mean minus 4 sigma (2 samples of 200 cells) | at least 40 mV | 280.3 mV | fs | schematic | met |
+| Read margin with one pull-up aged by 50 mV (stretch) | above 0 mV | 278.3 mV | fs | schematic | met |
+| Hold margin in sleep, mean minus 3 sigma (30 samples) | at least 50 mV | 209.9 mV | ss | schematic | met |
+| Retention current | at most 120 nA | 48.66 nA | ff | schematic | met |
+| Retention current (stretch) | at most 80 nA | 48.66 nA | ff | schematic | met |
+| Sequencer and isolation current on VDDC (reported) | none | 176.3 nA | ff | schematic | reported |
+| Wake request to first valid read | at most 100 ns | 83.91 ns | ss | schematic | met |
+| Supply current, continuous reads at 10 MHz | at most 50 uA | 32.91 uA | tt | schematic | met |
+| Sense-amplifier offset sigma (30 samples) | at most 12 mV | 4.50 mV | ff | schematic | met on the schematic; the row asks for the extracted layout |
+| Reset release to READY after a supply ramp | at most 100 ns | 61.69 ns | ss | schematic | met |
+| Margin model mean against a 400-cell population | at most 10 % | 0.34 % | sf | model against schematic | met |
+| Margin model sigma against a 400-cell population | at most 20 % | 3.83 % | fs | model against schematic | met |
+| Real-number model's access time and floor flag | | | | | not built, pending |
+| Sequencer bench, cycles, reset test, flow slack and routing | | | | | not built, pending |
+
+Every figure except retention comes from the CI run: `signoff run signoff/dubhe.toml` in .ci/run on a clean clone of commit a7cafef, 2026-12-25. That run's retention bench stopped on a waveform line that named an unsaved vector, so the retention figures come from `signoff sim signoff/dubhe.toml retention --corner ff`, 2026-12-25, on the bench as committed after a7cafef; the bench's figures are unchanged by that fix.
+
+The datasheet in doc/ describes operation and the sleep operating point, and the design note Bench run times gives each bench's run time.
 
 ## Commands
 

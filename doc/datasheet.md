@@ -31,7 +31,7 @@ An access is taken at a rising edge of CLK while READY is high and CE is high. A
 
 | Access cycle | Figure |
 |---|---|
-| Read access, wordline rise to Q | see Results |
+| Read access, wordline rise to Q | 1.72 ns at tt, 2.65 ns at ss |
 | Write | within the high phase of a 50 MHz cycle |
 | Q after wake, before the first read | 0 |
 | Q while asleep | 0 |
@@ -53,7 +53,7 @@ The wake figure is measured from PD falling 100 ps after a rising edge, which is
 
 ![Wake at ss](wake_ss.png)
 
-The plot (run `signoff sim signoff/dubhe.toml wake --corner ss`, RUN_WAKE, drawn by sim/plots/datasheet_plots.py) shows the footer pulling VSSA down at the first edge after PD falls, the header powering VDDP at the second, READY at the third and the first read of the all-ones word at the fourth.
+The plot (run `signoff sim signoff/dubhe.toml wake --corner ss`, the CI run of a7cafef, drawn by sim/plots/datasheet_plots.py) shows the footer pulling VSSA down at the first edge after PD falls, the header powering VDDP at the second, READY at the third and the first read of the all-ones word at the fourth.
 
 ### Sleep
 
@@ -61,13 +61,48 @@ In sleep, VSSA settles where the array's leakage into it equals what the clamp a
 
 ![Sleep entry at ff](sleep_ff.png)
 
-The plot (run `signoff sim signoff/dubhe.toml retention --corner ff`, RUN_RETENTION) shows VSSA rising to the clamp voltage within microseconds, VDDP collapsing, and the VDD current falling to its retention value.
+The plot (`signoff sim signoff/dubhe.toml retention --corner ff`, 2026-12-25, on the bench as committed after a7cafef) shows VSSA rising to the clamp voltage within microseconds, VDDP collapsing, and the VDD current falling to its retention value.
 
-SLEEP_TABLE
+The settled sleep point at ff, 1.32 V and 70 C, each path taken from the devices' own currents at the end of a 100 ms hold (`signoff sim signoff/dubhe.toml retention --corner ff`, 2026-12-25, on the bench as committed after a7cafef):
+
+| Quantity | Value |
+|---|---:|
+| VSSA | 413.9 mV |
+| VDDP | 2.4 mV |
+| Retention current at the VDD pin | 48.66 nA |
+| 256 bitcells | 33.27 nA |
+| Bitline paths (precharge devices, sense-amplifier isolation) | 9.57 nA |
+| Header, off | 5.83 nA |
+| Current leaving VSSA through the off footer | 22.67 nA (69 %) |
+| Current leaving VSSA through the clamp | 10.06 nA |
+| VDDC (sequencer, isolation gates, wordline clamps) | 176.3 nA |
+
+The VDD current is the sum of the cell, bitline and header paths. The footer and clamp return the array current to VSS and add nothing to it. Over the corners VSSA settles highest at sf (about 0.55 V) and lowest at fs (about 0.27 V), as the retention operating point note shows; the hold margin stays above 170 mV at every corner.
 
 ## Results
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | At | Source | Status |
+|---|---|---:|---|---|---|
+| Function, typical (bits read back) | 512 | 512 | tt | schematic | met |
+| Function, every corner (bits read back) | 512 | 512 | all five corners | schematic | met |
+| Read access, wordline rise to Q | at most 4 ns | 2.645 ns | ss | schematic | met on the schematic; the row asks for the extracted column, which is not drawn yet |
+| Bitline split at sense enable | at least 60 mV | 1026 mV | sf | schematic | met |
+| Read margin, mean minus 4 sigma (2 samples of 200 cells) | at least 40 mV | 280.3 mV | fs | schematic | met |
+| Read margin with one pull-up aged by 50 mV (stretch) | above 0 mV | 278.3 mV | fs | schematic | met |
+| Hold margin in sleep, mean minus 3 sigma (30 samples) | at least 50 mV | 209.9 mV | ss | schematic | met |
+| Retention current | at most 120 nA | 48.66 nA | ff | schematic | met |
+| Retention current (stretch) | at most 80 nA | 48.66 nA | ff | schematic | met |
+| Sequencer and isolation current on VDDC (reported) | none | 176.3 nA | ff | schematic | reported |
+| Wake request to first valid read | at most 100 ns | 83.91 ns | ss | schematic | met |
+| Supply current, continuous reads at 10 MHz | at most 50 uA | 32.91 uA | tt | schematic | met |
+| Sense-amplifier offset sigma (30 samples) | at most 12 mV | 4.50 mV | ff | schematic | met on the schematic; the row asks for the extracted layout |
+| Reset release to READY after a supply ramp | at most 100 ns | 61.69 ns | ss | schematic | met |
+| Margin model mean against a 400-cell population | at most 10 % | 0.34 % | sf | model against schematic | met |
+| Margin model sigma against a 400-cell population | at most 20 % | 3.83 % | fs | model against schematic | met |
+| Real-number model's access time and floor flag | | | | | not built, pending |
+| Sequencer bench, cycles, reset test, flow slack and routing | | | | | not built, pending |
+
+Every figure except retention comes from the CI run: `signoff run signoff/dubhe.toml` in .ci/run on a clean clone of commit a7cafef, 2026-12-25. That run's retention bench stopped on a waveform line that named an unsaved vector, so the retention figures come from `signoff sim signoff/dubhe.toml retention --corner ff`, 2026-12-25, on the bench as committed after a7cafef; the bench's figures are unchanged by that fix.
 
 ## Not yet built
 
