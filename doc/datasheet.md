@@ -53,7 +53,7 @@ The wake figure is measured from PD falling 100 ps after a rising edge, which is
 
 ![Wake at ss](wake_ss.png)
 
-The plot (run `signoff sim signoff/dubhe.toml wake --corner ss`, the CI run of a7cafef, drawn by sim/plots/datasheet_plots.py) shows the footer pulling VSSA down at the first edge after PD falls, the header powering VDDP at the second, READY at the third and the first read of the all-ones word at the fourth.
+The plot (the wake run at ss of the CI run of commit a7cafef, drawn by sim/plots/datasheet_plots.py) shows the footer pulling VSSA down at the first edge after PD falls, the header powering VDDP at the second, READY at the third and the first read of the all-ones word at the fourth.
 
 ### Sleep
 
@@ -61,7 +61,7 @@ In sleep, VSSA settles where the array's leakage into it equals what the clamp a
 
 ![Sleep entry at ff](sleep_ff.png)
 
-The plot (`signoff sim signoff/dubhe.toml retention --corner ff`, 2026-12-25, on the bench as committed after a7cafef) shows VSSA rising to the clamp voltage within microseconds, VDDP collapsing, and the VDD current falling to its retention value.
+The plot (`signoff sim signoff/dubhe.toml retention --corner ff`, 2026-12-25, on the bench as committed after a7cafef, drawn by sim/plots/datasheet_plots.py) shows VSSA rising to the clamp voltage within about 10 us, VDDP collapsing, and the VDD current falling to its retention value.
 
 The settled sleep point at ff, 1.32 V and 70 C, each path taken from the devices' own currents at the end of a 100 ms hold (`signoff sim signoff/dubhe.toml retention --corner ff`, 2026-12-25, on the bench as committed after a7cafef):
 
