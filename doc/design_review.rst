@@ -88,7 +88,11 @@ carried into the design and the test or run that covers it.
      - high
      - The settle check extrapolates each node to its settled value from three
        samples and needs it within 5 mV; a node still moving linearly fails.
-     - func, wake, retention and hold_sleep.
+     - func, wake, retention and hold_sleep print the result, judged by the
+       project's rows settled_before_first_wake, settled_before_second_wake,
+       settled_before_wake, settled_before_retention and
+       settled_before_hold_margin; tests/cases holds a hold cut short that
+       must fail the check.
    * - S2
      - A read turns on 16 cells at once and the footer's drop raises VSSA,
        which the isolated-cell read margin leaves out.
@@ -97,5 +101,6 @@ carried into the design and the test or run that covers it.
        margin model and read_margin take VSSA as a parameter. The worst row-read
        peak over the corners is 19.1 mV (ff), so read_margin and its aged form
        run with VSSA at 25 mV.
-     - access reports the VSSA peak of a 16-column read at every corner;
+     - access reports the VSSA peak of a 16-column read at every corner,
+       judged against 25 mV by the project's row read_vssa_peak;
        read_margin and read_margin_aged run at 25 mV.

@@ -67,6 +67,15 @@ The leaf cells are xschem schematics in xschem/. Everything above them is hand-w
 
 Every figure except retention comes from the CI run: `signoff run signoff/dubhe.toml` in .ci/run on a clean clone of commit a7cafef, 2026-12-25. That run's retention bench stopped on a waveform line that named an unsaved vector, so the retention figures come from `signoff sim signoff/dubhe.toml retention --corner ff`, 2026-12-25, on the bench as committed after a7cafef; the bench's figures are unchanged by that fix.
 
+The project's configuration adds rows of its own for two cases of the second review of the plan (the project's design review, S1 and S2):
+
+| Own row | Limit | Worst figure | At | Status |
+|---|---|---:|---|---|
+| VSSA peak during a read of all 16 columns, the VSSA at which read_margin runs | at most 25 mV | 17.1 mV | ff | met |
+| Sleep settled before each wake in func, before wake, before the retention measurement and before the hold margin | flag 1 | 1 | every run | met |
+
+These figures were printed by the same CI run, before the rows were added to the configuration; the retention bench's flag comes from its run at ff named above.
+
 The datasheet in doc/ describes operation and the sleep operating point, and the design note Bench run times gives each bench's run time.
 
 ## Commands
