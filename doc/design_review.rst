@@ -99,8 +99,9 @@ carried into the design and the test or run that covers it.
      - medium
      - The footer is 40 um, sized for the drop as well as its leakage, and the
        margin model and read_margin take VSSA as a parameter. The worst row-read
-       peak over the corners is 19.1 mV (ff), so read_margin and its aged form
-       run with VSSA at 25 mV.
+       peak over the corners is 19.1 mV (ff) by `make -C sim/leakage read-bump`
+       and 17.1 mV (ff) in the access bench of the CI run on commit a7cafef, so
+       read_margin and its aged form run with VSSA at 25 mV.
      - access reports the VSSA peak of a 16-column read at every corner,
        judged against 25 mV by the project's row read_vssa_peak;
        read_margin and read_margin_aged run at 25 mV.

@@ -8,7 +8,7 @@ At ff, 1.32 V and 70 C the cell read current is 75.3 uA and an lv NMOS at 0.13 u
 
 ## What was done
 
-The footer is 40 um at 0.13 um, which keeps the read rule (19.1 mV peak at ff, 9.3 mV at ss), and the clamp is sized with the footer leaking beside it, so VSSA still settles at 414 mV at ff. The cost is that VSSA follows the footer at the corners where N is fast: at fs it settles at 269 mV, where the footer carries 92% of the array current. This is safe for the hold margin (a lower VSSA holds better) but raises the retention current at fs.
+The footer is 40 um at 0.13 um, which keeps the read rule (19.1 mV peak at ff, 9.3 mV at ss, by `make -C sim/leakage read-bump`), and the clamp is sized with the footer leaking beside it, so VSSA still settles at 414 mV at ff. The cost is that VSSA follows the footer at the corners where N is fast: at fs it settles at 269 mV, where the footer carries 92% of the array current. This is safe for the hold margin (a lower VSSA holds better) but raises the retention current at fs.
 
 ## Next lever
 
