@@ -40,6 +40,7 @@ benches: build/dubhe_bitcell.spice
 check-generated: benches sequencer
 	git diff --exit-code -- benches rtl/dubhe_sequencer.spice
 
+# -B: the committed netlist is newer than its sources, so make would skip the rerun
 sequencer:
 	$(MAKE) -B -C rtl sequencer
 

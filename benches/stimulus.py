@@ -271,8 +271,12 @@ SAVE_Q = " ".join(f"v(q{j})" for j in range(BITS))
 
 def control(s, hold, body, save=""):
     step = max(hold / 20, s.period)
+    vectors = f"{SAVE_Q} v(xdut.vssa) v(xdut.vddp) v(vdd) v(ready) {save}".split()
+    # vectors written for the plots are saved too: wrdata stops the run on an unsaved one
+    written = [v for line in body if line.startswith("wrdata ") for v in line.split()[2:]]
+    vectors += [v for v in dict.fromkeys(written) if v not in vectors]
     return (["", ".control", "set num_threads=1",
-             f"save {SAVE_Q} v(xdut.vssa) v(xdut.vddp) v(vdd) v(ready) {save}".rstrip(),
+             "save " + " ".join(vectors),
              f"tran 100p {ns(s.end)} 0 {ns(step)} uic",
              "rusage totaltime",
              f"meas tran vddsample find v(vdd) at={ns(s.edges[-1])}"]
@@ -502,7 +506,7 @@ def write_wake(path, hold):
     body += gated([("t_wake_ns", "&t_wake_ns"), ("vssa_peak_mv", "&vssa_peak_mv"), ("wake_bits_correct", "&bits_correct")])
     body = [line for line in body if not line.startswith("print t_wake_ns")]
     body += waveforms("wake_waveforms.txt", "v(pd) v(ready) v(xdut.vssa) v(xdut.vddp) v(q0) v(q1)")
-    out += control(s, hold, body, "v(pd)")
+    out += control(s, hold, body)
     Path(path).write_text("\n".join(out) + "\n")
 
 
@@ -563,7 +567,7 @@ def write_retention(path, hold):
     figures += [(name, f"&{name}") for name in PATH_FIGURES]
     body += gated(figures)
     body += waveforms("retention_waveforms.txt", "v(pd) v(xdut.vssa) v(xdut.vddp) i(vvdd)")
-    out += control(s, hold, body, f"v(pd) i(vvdd) i(vvddc) {saves}")
+    out += control(s, hold, body, f"i(vvdd) i(vvddc) {saves}")
     Path(path).write_text("\n".join(out) + "\n")
 
 

@@ -74,7 +74,7 @@ The project's configuration adds rows of its own for two cases of the second rev
 | VSSA peak during a read of all 16 columns, the VSSA at which read_margin runs | at most 25 mV | 17.1 mV | ff | met |
 | Sleep settled before each wake in func, before wake, before the retention measurement and before the hold margin | flag 1 | 1 | every run | met |
 
-These figures were printed by the same CI run, before the rows were added to the configuration; the retention bench's flag comes from its run at ff named above.
+These figures were printed by the same CI run, before the rows were added to the configuration; the retention bench's flag comes from its run at ff named above. The CI run on commit 148d6b7 judged all six rows met, with the same worst figures.
 
 The datasheet in doc/ describes operation and the sleep operating point, and the design note Bench run times gives each bench's run time.
 

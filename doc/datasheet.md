@@ -36,6 +36,8 @@ An access is taken at a rising edge of CLK while READY is high and CE is high. A
 | Q after wake, before the first read | 0 |
 | Q while asleep | 0 |
 
+The read access figures come from the access bench in the CI run of commit a7cafef, the same run as the Results table.
+
 ### Power-down and wake
 
 The sequencer is a four-state ladder clocked by CLK. Each rising edge with PD high moves it one state down and each edge with PD low one state up, so power-down and wake take three edges each, and a request reversed part-way retraces the same steps.
@@ -77,7 +79,7 @@ The settled sleep point at ff, 1.32 V and 70 C, each path taken from the devices
 | Current leaving VSSA through the clamp | 10.06 nA |
 | VDDC (sequencer, isolation gates, wordline clamps) | 176.3 nA |
 
-The VDD current is the sum of the cell, bitline and header paths. The footer and clamp return the array current to VSS and add nothing to it. Over the corners VSSA settles highest at sf (about 0.55 V) and lowest at fs (about 0.27 V), as the retention operating point note shows; the hold margin stays above 170 mV at every corner.
+The VDD current is the sum of the cell, bitline and header paths. The footer and clamp return the array current to VSS and add nothing to it. Over the corners VSSA settles highest at sf (about 0.55 V) and lowest at fs (about 0.27 V), and the hold margin of two mismatch samples stays above 170 mV at every corner; the design note Retention operating point gives these figures with the commands that made them.
 
 ## Results
 
