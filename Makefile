@@ -7,9 +7,9 @@ LEAVES := $(basename $(notdir $(wildcard xschem/dubhe_*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(LEAVES)))
 PYTHON ?= python3
 
-.PHONY: all netlist benches sequencer sim test check check-generated clean
+.PHONY: all netlist layout benches sequencer flow sequencer-reset sim test check check-generated crossings plots clean
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
 
@@ -19,6 +19,25 @@ build/%.spice: xschem/%.sch | build/.xschem-home
 	  -o build -N $*.spice $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { rm -f $@; exit 1; }
+
+# the column's schematic for LVS: the hand-written level with the leaves it instances
+COLUMN_LEAVES := dubhe_bitcell dubhe_precharge dubhe_write_driver dubhe_sense_amp
+build/dubhe_column.spice: spice/dubhe_column.sp $(addprefix build/,$(addsuffix .spice,$(COLUMN_LEAVES)))
+	cat $^ > $@
+
+# the drawn column: GDS and .mag of the column and its leaves
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/dubhe_column.gds build/dubhe_column.spice
+
+build/layout/dubhe_column.gds: layout/dubhe_column.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/dubhe_column.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
+
+# the column's extracted netlist, as the sign-off simulates it, for the bench-name test
+build/extracted/dubhe_column.spice: build/layout/dubhe_column.gds build/dubhe_column.spice
+	signoff extract signoff/dubhe_column.toml dubhe_column
 
 # xschem exits without a netlist when HOME has no .xschem folder
 build/.xschem-home:
@@ -33,6 +52,7 @@ benches: build/dubhe_bitcell.spice
 	for bench in $(STIMULUS_BENCHES); do \
 	  $(PYTHON) benches/stimulus.py $$bench --hold $(HOLD) --out benches/$$bench.sp || exit 1; \
 	done
+	$(PYTHON) benches/column_rw.py --out benches/column_rw.sp
 	$(PYTHON) model/write_margin_benches.py build/dubhe_bitcell.spice
 	$(PYTHON) benches/hold_sleep_array.py
 
@@ -44,16 +64,49 @@ check-generated: benches sequencer
 sequencer:
 	$(MAKE) -B -C rtl sequencer
 
+# the sequencer through the stock flow in build/flow, and the reset test on its netlist;
+# each runs the flow, about a minute on two cores (NUM_CORES, default nproc)
+flow:
+	sh flow/sequencer_flow.sh
+
+sequencer-reset:
+	sh flow/sequencer_reset.sh
+
 sim: netlist
 	signoff sim signoff/dubhe.toml func --corner tt
 
-test:
+# outside CI: 70 single-threaded runs, three at a time, over an hour; writes doc/crossings.md
+crossings: netlist layout
+	$(PYTHON) sim/crossings/run.py
+
+# the datasheet's plots in doc/: the drawn column from the build, the rest from sign-off run folders,
+# make plots RUN="DIR ..." [PLOTS="wake access"] [OPTIONS="--temp wake=70"]; each DIR is the root
+# that signoff sim --out writes
+plots: layout
+	@test -n "$(RUN)" || { echo "make plots needs RUN=DIR, the root of a sign-off run folder"; exit 1; }
+	$(PYTHON) sim/plots/column_layout.py
+	$(PYTHON) sim/plots/datasheet_plots.py $(RUN) --out doc $(addprefix --plot ,$(PLOTS)) $(OPTIONS)
+
+test: build/extracted/dubhe_column.spice
 	$(PYTHON) -m pytest -q model tests
 
-check: netlist check-generated test
+# the macro's own configuration last, so that its verdict ends the output
+CONFIGS := $(filter-out %.limits.toml signoff/dubhe.toml,$(wildcard signoff/*.toml)) signoff/dubhe.toml
+
+# the configurations run side by side, each into its own log, printed whole when all have
+# ended; a failing one fails the check
+check: netlist layout check-generated test
 	@echo "pending rows and parts (signoff/pending):"
 	cat signoff/pending
-	signoff run signoff/dubhe.toml
+	mkdir -p build/check
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  (signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status) & \
+	done; wait
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/check/$$name.log; \
+	  [ "$$(cat build/check/$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -68,6 +68,7 @@ if settle_error_mv < 5
   print lobe_high_mv
   print lobe_low_mv
   print hnm_mv
+  wrdata hold_sleep_butterfly.txt dc1.sum_a sum_b
 else
   let settled = 0
   print settled

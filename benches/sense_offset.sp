@@ -1,4 +1,5 @@
-sense amplifier offset, binary search of the bitline split
+sense amplifier offset in the column, binary search of the bitline split
+.include spice/dubhe_column.sp
 
 * supplies
 vsup sup 0 {vdd}
@@ -11,20 +12,35 @@ rvdd sup vdd 1
 .param tsw=2n
 vbl blsrc 0 pwl(0 {vdd-max(0,-dpre)} {tsw} {vdd-max(0,-dpre)} {tsw+100p} {vdd-max(0,-din)})
 vblb blbsrc 0 pwl(0 {vdd-max(0,dpre)} {tsw} {vdd-max(0,dpre)} {tsw+100p} {vdd-max(0,din)})
-* source impedance, 0.1 ns with the load, settled long before the measured firing
+* source impedance, 0.1 ns with the column's own bitline, settled long before the measured firing
 rbl blsrc bl 2k
 rblb blbsrc blb 2k
-
-* estimated bitline wire and cell load, 50 fF a side as kit MIM capacitors
-xcbl bl 0 cap_cmim w=5.72u l=5.72u
-xcblb blb 0 cap_cmim w=5.72u l=5.72u
 
 * sense enable, fired at 0.5 ns (preset) and 3 ns (measured)
 vsaein saein 0 pwl(0 0 0.5n 0 0.6n {vdd} 1.5n {vdd} 1.6n 0 3n 0 3.1n {vdd} 4.5n {vdd} 4.6n 0)
 xsaebuf sae saein vdd 0 sg13g2_buf_2
 
-* input isolation on, as in the active state
-xdut bl blb sae 0 q vdd vddp 0 dubhe_sense_amp
+* the whole column: every wordline low, precharge off, write drivers off, isolation open,
+* so only the sense amplifier acts on the bitlines that the sources drive
+xdut bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 0 0 sae 0 q vdd vddp 0 0 dubhe_column
+
+* cells held 0 for the operating point, so none starts at its metastable point
+.ic v(xdut.xcell0.q)=0 v(xdut.xcell0.qb)=1
+.ic v(xdut.xcell1.q)=0 v(xdut.xcell1.qb)=1
+.ic v(xdut.xcell2.q)=0 v(xdut.xcell2.qb)=1
+.ic v(xdut.xcell3.q)=0 v(xdut.xcell3.qb)=1
+.ic v(xdut.xcell4.q)=0 v(xdut.xcell4.qb)=1
+.ic v(xdut.xcell5.q)=0 v(xdut.xcell5.qb)=1
+.ic v(xdut.xcell6.q)=0 v(xdut.xcell6.qb)=1
+.ic v(xdut.xcell7.q)=0 v(xdut.xcell7.qb)=1
+.ic v(xdut.xcell8.q)=0 v(xdut.xcell8.qb)=1
+.ic v(xdut.xcell9.q)=0 v(xdut.xcell9.qb)=1
+.ic v(xdut.xcell10.q)=0 v(xdut.xcell10.qb)=1
+.ic v(xdut.xcell11.q)=0 v(xdut.xcell11.qb)=1
+.ic v(xdut.xcell12.q)=0 v(xdut.xcell12.qb)=1
+.ic v(xdut.xcell13.q)=0 v(xdut.xcell13.qb)=1
+.ic v(xdut.xcell14.q)=0 v(xdut.xcell14.qb)=1
+.ic v(xdut.xcell15.q)=0 v(xdut.xcell15.qb)=1
 
 * output load: next inverter, 5 fF of wire, isolation gate
 xqinv qn q vdd 0 sg13g2_inv_1
@@ -34,6 +50,9 @@ xqiso qiso q vdd vdd 0 sg13g2_and2_1
 .control
 set num_threads=1
 save v(q) v(sae)
+
+* steps of at most 50 ps: a 10 ps limit gave the same offset within 0.25 mV at
+* tt, ss and ff and took 1.8 times as long
 
 * every run ends in destroy all, so the search state lives in the const plot,
 * and a failed meas finds only the sentinel set before its run
@@ -45,7 +64,7 @@ let ok = 1
 alterparam din = -0.1
 alterparam dpre = 0.06
 reset
-tran 10p 4.4n
+tran 10p 4.4n 0 50p
 let qlast = v(q)[length(v(q))-1]
 let vlast = v(sae)[length(v(sae))-1]
 set qs = "$&qlast"
@@ -60,7 +79,7 @@ set halfs = "$&half"
 alterparam din = 0.1
 alterparam dpre = -0.06
 reset
-tran 10p 4.4n
+tran 10p 4.4n 0 50p
 let qlast = v(q)[length(v(q))-1]
 set qs = "$&qlast"
 destroy all
@@ -75,7 +94,7 @@ while step < 12
   alterparam din = $&mid
   alterparam dpre = -0.06
   reset
-  tran 10p 4.4n
+  tran 10p 4.4n 0 50p
   let qlast = v(q)[length(v(q))-1]
   set qs = "$&qlast"
   destroy all
@@ -95,7 +114,7 @@ foreach split 0.06 -0.06
   alterparam din = $split
   alterparam dpre = -$split
   reset
-  tran 10p 4.4n
+  tran 10p 4.4n 0 50p
   meas tran ts when v(sae)=$halfs rise=2
   meas tran tq when v(q)=$halfs cross=1 from=3n
   let dq = tq - ts

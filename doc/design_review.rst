@@ -31,7 +31,9 @@ carried into the design and the test or run that covers it.
      - READY is state 3 AND NOT PD, and dubhe_timing latches READY as ACCEPT
        while CLK is low, so the edge that starts power-down takes no access.
      - func offers a write (first sleep) and a read (second sleep) in the cycle
-       where PD rises; the write would overwrite word 3 with ones.
+       where PD rises; the write would overwrite word 3 with ones. The sequencer
+       bench offers an access at every edge and fails on one taken while PD is
+       high or the macro is not active.
    * - R3
      - On wake the header came on before the footer, and a periphery with random
        latches could pull bitlines into VSSA or write a random row.
@@ -40,7 +42,9 @@ carried into the design and the test or run that covers it.
        always-on AND gates held by ISO, the WL has an always-on clamp, and the
        timing latches are reset while ISO is high.
      - wake starts the timing and write-driver latches as a pending write by
-       .ic, reports the VSSA peak and reads every word back.
+       .ic, reports the VSSA peak and reads every word back. The sequencer
+       bench fails on any step out of this order, and the planted fault
+       sequencer_header_before_footer shows that it does.
    * - R4
      - A single lv diode clamp settles near 0.26 V at ff and 70 C and the array
        leaks well above budget; longer lv NMOS leak more.
@@ -105,3 +109,129 @@ carried into the design and the test or run that covers it.
      - access reports the VSSA peak of a 16-column read at every corner,
        judged against 25 mV by the project's row read_vssa_peak;
        read_margin and read_margin_aged run at 25 mV.
+
+Review of the landed macro
+--------------------------
+
+The schematic macro, with every row that had a bench met, was then read as a
+designer would, and one reviewer read the plan for the drawn column and the
+model against the specification. L1 to L8 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A rule script of the project's own for LU.b and the wide-metal spacing
+       rules would repeat what the sign-off's DRC already runs (the kit's main
+       and maximal decks).
+     - medium
+     - No rule check of the project's own; its pending row is gone.
+     - The sign-off's DRC of the column and its leaves in signoff/dubhe_column.toml.
+   * - L2
+     - VDDP fell from 1.08 V to 0.80 V at each read at ss through the 9 um
+       header, 26 % of the supply.
+     - medium
+     - Header 18 um and 15 pF of MOS decoupling on VDDP (1000 um2 of lv NMOS
+       gate). The access bench read 6.8 % at ss, 8.1 % at ff and 7.4 % at tt on
+       the schematic column; the header's extra off current raises retention
+       from 48.7 nA to 53.5 nA at ff. Widening alone (27 um) left 16.7 % at ss.
+     - access prints vddp_droop_pct at every corner, judged by the project's
+       row vddp_read_droop (at most 10 %).
+   * - L3
+     - CI took 53 minutes on 8 cores and 400 CPU-minutes; a 2-core machine
+       would overrun CI's 120 minutes.
+     - high
+     - The settle rows run only at the corners of the rows they guard. KLU
+       was measured on func at tt (23.3 minutes against 26.3 with the default
+       solver, run side by side, same bits) and then dropped, because it
+       stopped access at sf, 1.08 V and 70 C, where the default solver goes
+       on (design note Corner crossings); access at sf, run again alone
+       with the 0.5 ns grid, took 562 s with KLU against 669 s without, with
+       the same access time. The time-step grid through every clocked cycle,
+       added when the extracted macro stopped after long steps, is gone: the
+       stops came from the bench's 1 ohm and 100 pF supply at the pins, and
+       with ideal supplies access at its hardest crossing runs without it.
+       What stays is a 0.5 ns grid to 40 ns after each sequencer step, where
+       func at tt still stopped while VDDP charged. Through every cycle, 0.2
+       ns made CI overrun its 120 minutes, 0.5 ns left func at about 90
+       minutes a corner, and 1 ns or a smooth step limit stopped func (failure
+       note Long steps on the extracted macro). The 30-minute target is
+       missed: the extracted column multiplies the cost of each time point,
+       and eight runs at once each run about twice as slowly as one alone.
+       column_rw and sense_offset now limit their steps to 2 ns and 50 ps
+       (34 % and 45 % shorter). func at tt ran to its end with the grid in
+       4024 s, and the whole sign-off is estimated at about 900 minutes of
+       one core, about 225 minutes on this machine (design note Bench run
+       times, Budget).
+     - doc/run_times.md, generated from the final CI run, with the figures
+       against the targets.
+   * - L4
+     - The extracted column is flat, so the benches' .ic lines and probes two
+       levels down would stop the run or be lost.
+     - high
+     - benches/stimulus.py writes the flat names below xdut.xarray.xcolN once
+       signoff/dubhe.toml gives the column a layout; retention's paths come
+       from the pins and the power switch.
+     - tests/test_bench_nodes.py walks every named node and device of the
+       generated benches through the extracted netlist, and checks that a
+       hierarchical name fails there.
+   * - L5
+     - The two example faults escape or cannot be judged.
+     - medium
+     - Each fault is run against its row before it is entered. The WEN
+       isolation bypass escapes (the timing latches are reset by ISO), and the
+       layout examples give no figure because the sign-off extracts only a
+       matching layout; the discharge device gated by FTR is entered and fails
+       read_current at 150.3 uA.
+     - The fault entries in signoff/dubhe.toml; the design note Planted
+       faults; the layout fault stays in signoff/pending.
+   * - L6
+     - The passives crossing did nothing: the macro has no kit resistor or MIM
+       capacitor in its signal path.
+     - medium
+     - The crossings scale the estimated output wire loads through the deck
+       parameter load_scale, 30 % heavy at ff and 30 % light at ss.
+     - `make crossings`, results in the design note Corner crossings.
+   * - L7
+     - VDDP decoupling slows VDDP's collapse in sleep past the settle check at
+       ss.
+     - high
+     - An always-on NMOS (0.3 um by 0.13 um) from VDDP to VSS, gated by HDR_B,
+       holds VDDP at 0 whenever the header is off. Its crowbar at the header's
+       turn-on peaks at 0.15 uA (0.06 fC) at ss, because VDDP rises only after
+       the device has turned off.
+     - wake prints crowbar_peak_ua and crowbar_charge_fc and settles at ss;
+       retention counts the header with VDDP at 0.
+   * - L8
+     - The model's floor check compared the flag with the floor it was given,
+       and the floor is the end of the margin model's range, not a measured
+       failure.
+     - medium
+     - The real-number model computes its flag from its own SystemVerilog port
+       of margin.py's predict, with margin_model's coefficients, thresholds and
+       sigmas from its parameter file, and flags below the end of equation 8's
+       range as supply_floor does. margin_model also simulates the corner's
+       400 cells at the floor and at 0.8 VDD. The reference's model missed at
+       the floor (sigma 24.6 % off at tt, 82.0 % at fs), so equation 8 takes
+       a smooth overdrive and k and a1 to a5 are fitted at a ladder of
+       supplies; the floor does not move. `signoff sim signoff/dubhe.toml
+       margin_model --corner CORNER` at all five corners, 2026-12-26, commit
+       7f836e0: mean minus 4 sigma at the floor at least 80.5 mV (ff), model
+       errors at most 1.13 % (mean) and 18.53 % (sigma, ss) at the floor and
+       0.65 % and 6.00 % at 0.8 VDD (design note Read-margin model away from
+       the corner's supply).
+     - tests/test_model.py, 2 mV either side of supply_floor where the floor is
+       the end of the range and where it is a zero of the margin. The model
+       bench prints floor_misses: 0 of 10 supply points at tt (`signoff sim
+       signoff/dubhe.toml model --corner tt`, 2026-12-26, commit c828120);
+       the other corners have not run. The
+       project's rows margin_floor_safe, margin_model_floor_mean,
+       margin_model_floor_sigma, margin_model_low_mean and
+       margin_model_low_sigma; model/test_margin_model.py for the knee and
+       the ladder.

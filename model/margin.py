@@ -4,6 +4,17 @@ Follows "Analytical Modeling of Read Margin Probability Distribution Function of
 Presence of Process Variations and NBTI Effect", section II (read and trip voltage, equations 8
 and 10) and section III (Gaussian margin of each side, minimum of the two sides, equations 47 to 50).
 Thresholds are magnitudes in volts. VSSA is the array source, which the footer and clamp raise.
+
+Two extensions hold the model down to the supply floor, where the reference's square law leaves
+the cells of the population's tail below threshold:
+
+- Smooth overdrive. Each overdrive V of equation 8 becomes u(V) = knee ln(1 + exp(V / knee)), the
+  interpolation of the EKV model with knee = 2 n kT/q: u(V) is V in strong inversion and falls
+  exponentially below threshold. knee = 0 gives equation 8 itself.
+- Coefficients at several supplies. k of equation 8 and a1 to a5 of equation 10 are fitted again at
+  a ladder of supplies that reaches down to the end of the model's range, and interpolated linearly
+  in VDD between rungs; outside the ladder the end rung holds. An empty ladder gives the reference's
+  single set.
 """
 
 import math
@@ -16,14 +27,39 @@ ROLES = ("p", "n", "ax")
 
 
 @dataclass(frozen=True)
+class Rung:
+    """k and a1 to a5 fitted at one supply."""
+    vdd: float
+    k: float
+    a1: float
+    a2: float
+    a3: float
+    a4: float
+    a5: float
+
+
+@dataclass(frozen=True)
 class Fit:
-    """k of equation 8, a1 to a4 of equation 10, and a5 for a raised VSSA."""
+    """k of equation 8, a1 to a4 of equation 10 and a5 for a raised VSSA, the reference's single set;
+    the overdrive knee (V) and the ladder of rungs fitted with it, lowest supply first. Where there is a
+    ladder, predict uses its rungs in place of the single set."""
     k: float
     a1: float
     a2: float
     a3: float
     a4: float
     a5: float = 0.0
+    knee: float = 0.0
+    ladder: tuple = ()
+
+    def at(self, vdd):
+        """The coefficients at vdd: linear between rungs, the end rung outside the ladder."""
+        if not self.ladder:
+            return self
+        supplies = [rung.vdd for rung in self.ladder]
+        values = {name: float(np.interp(vdd, supplies, [getattr(rung, name) for rung in self.ladder]))
+                  for name in ("k", "a1", "a2", "a3", "a4", "a5")}
+        return replace(self, ladder=(), **values)
 
 
 @dataclass(frozen=True)
@@ -64,11 +100,21 @@ class Prediction:
         return self.mean - 4 * self.sigma
 
 
-def read_voltage(k, vdd, vth_ax, vth_n, vssa=0.0, body_n=0.0):
-    """Voltage of the node that holds 0 during a read (equation 8), with the cell's supply VDD - VSSA."""
+def overdrive(volts, knee=0.0):
+    """Smooth overdrive u(V) = knee ln(1 + exp(V / knee)), its first and its second derivative; V itself for knee 0."""
+    if knee <= 0:
+        return volts, np.ones_like(volts), np.zeros_like(volts)
+    ratio = np.asarray(volts) / knee
+    slope = stats.logistic.cdf(ratio)
+    return knee * np.logaddexp(0, ratio), slope, slope * (1 - slope) / knee
+
+
+def read_voltage(k, vdd, vth_ax, vth_n, vssa=0.0, body_n=0.0, knee=0.0):
+    """Voltage of the node that holds 0 during a read (equation 8), with the cell's supply VDD - VSSA
+    and each overdrive made smooth by knee."""
     supply = vdd - vssa
-    overdrive_ax = supply - vth_ax
-    overdrive_n = supply - (vth_n + body_n * vssa)
+    overdrive_ax = overdrive(supply - vth_ax, knee)[0]
+    overdrive_n = overdrive(supply - (vth_n + body_n * vssa), knee)[0]
     return vssa + k * overdrive_ax ** 2 / (2 * overdrive_n)
 
 
@@ -77,14 +123,54 @@ def trip_voltage(fit, vdd, vth_p, vth_n, vth_ax, vssa=0.0):
     return fit.a1 * vdd - fit.a2 * vth_p + fit.a3 * vth_n + fit.a4 * vth_ax + fit.a5 * vssa
 
 
-def fit_read(points):
-    """Least-squares k from rows (vdd, vssa, vth_ax, vth_n, body_n, v_read)."""
+def _read_rows(points, least):
     rows = np.asarray(points, dtype=float)
-    if rows.ndim != 2 or rows.shape[1] != 6 or len(rows) < 2:
-        raise ValueError("read fit needs at least two rows of (vdd, vssa, vth_ax, vth_n, body_n, v_read)")
-    vdd, vssa, vth_ax, vth_n, body_n, v_read = rows.T
-    term = read_voltage(1.0, vdd, vth_ax, vth_n, vssa, body_n) - vssa
+    if rows.ndim != 2 or rows.shape[1] != 6 or len(rows) < least:
+        raise ValueError(f"read fit needs at least {least} rows of (vdd, vssa, vth_ax, vth_n, body_n, v_read)")
+    return rows.T
+
+
+def fit_read(points, knee=0.0):
+    """Least-squares k from rows (vdd, vssa, vth_ax, vth_n, body_n, v_read), for a given knee."""
+    vdd, vssa, vth_ax, vth_n, body_n, v_read = _read_rows(points, 2)
+    term = read_voltage(1.0, vdd, vth_ax, vth_n, vssa, body_n, knee) - vssa
     return float(np.dot(term, v_read - vssa) / np.dot(term, term))
+
+
+def fit_knee(points):
+    """Least-squares knee (V), with k fitted for each trial knee, from read rows that vary both thresholds.
+
+    The knee is searched between 1 mV and 0.5 V; a best knee at either end raises, since the rows then
+    do not show the bend of the current below threshold.
+    """
+    vdd, vssa, vth_ax, vth_n, body_n, v_read = _read_rows(points, 3)
+    if np.ptp(vth_ax) == 0 or np.ptp(vth_n) == 0:
+        raise ValueError("knee fit rows do not vary both thresholds")
+
+    def error(log_knee):
+        knee = math.exp(log_knee)
+        k = fit_read(points, knee)
+        return float(np.sum((read_voltage(k, vdd, vth_ax, vth_n, vssa, body_n, knee) - v_read) ** 2))
+
+    low, high = math.log(1e-3), math.log(0.5)
+    found = optimize.minimize_scalar(error, bounds=(low, high), method="bounded", options={"xatol": 1e-4})
+    if not low + 0.01 < found.x < high - 0.01:
+        raise ValueError(f"knee fit ends at its bound, {1000 * math.exp(found.x):.3g} mV")
+    return math.exp(found.x)
+
+
+def fit_ladder(reads, trips, knee):
+    """One rung per supply in the rows: k for the knee (fit_read) and a1 to a5 (fit_trip) from that supply's rows."""
+    reads = np.asarray(reads, dtype=float)
+    trips = np.asarray(trips, dtype=float)
+    rungs = []
+    for vdd in sorted(set(reads[:, 0])):
+        trip = fit_trip(trips[trips[:, 0] == vdd])
+        rungs.append(Rung(float(vdd), fit_read(reads[reads[:, 0] == vdd], knee),
+                          trip.a1, trip.a2, trip.a3, trip.a4, trip.a5))
+    if len(rungs) < 2:
+        raise ValueError("a ladder needs rows at two supplies at least")
+    return tuple(rungs)
 
 
 def fit_trip(points):
@@ -118,7 +204,10 @@ def _side(fit, devices, vdd, vssa, weak_pull_up):
 
     The order of the deviations is (p, n, ax) of the inverter that trips, then (p, n, ax) of
     the read node's own inverter. The second-order term of the read voltage shifts its mean
-    (section III, equations 29 and 31 in the unequal-device form).
+    (section III, equations 29 and 31 in the unequal-device form). With the smooth overdrive,
+    X = u(x) and Y = u(y) replace x and y, and the chain rule brings in u' and u'':
+    dV/dx = k X X' / Y, dV/dy = -k X^2 Y' / (2 Y^2), d2V/dx2 = k (X'^2 + X X'') / Y and
+    d2V/dy2 = k X^2 Y'^2 / Y^3 - k X^2 Y'' / (2 Y^2); knee 0 gives X' = 1 and X'' = 0.
     """
     supply = vdd - vssa
     vth_n_read = devices.vth_n + devices.body_n * vssa
@@ -127,10 +216,17 @@ def _side(fit, devices, vdd, vssa, weak_pull_up):
     if x <= 0 or y <= 0:
         raise ValueError(f"VDD {vdd:.3f} V leaves no overdrive above the thresholds")
     k = fit.k
-    read = read_voltage(k, vdd, devices.vth_ax, devices.vth_n, vssa, devices.body_n)
-    read += 0.5 * (k / y * devices.sigma_ax ** 2 + k * x ** 2 / y ** 3 * devices.sigma_n ** 2)
+    big_x, slope_x, bend_x = (float(value) for value in overdrive(x, fit.knee))
+    big_y, slope_y, bend_y = (float(value) for value in overdrive(y, fit.knee))
+    on_x = k * big_x * slope_x / big_y
+    on_y = -k * big_x ** 2 * slope_y / (2 * big_y ** 2)
+    curve_x = k * (slope_x ** 2 + big_x * bend_x) / big_y
+    curve_y = k * big_x ** 2 * slope_y ** 2 / big_y ** 3 - k * big_x ** 2 * bend_y / (2 * big_y ** 2)
+    read = vssa + k * big_x ** 2 / (2 * big_y)
+    read += 0.5 * (curve_x * devices.sigma_ax ** 2 + curve_y * devices.sigma_n ** 2)
     trip = trip_voltage(fit, vdd, devices.vth_p + weak_pull_up, devices.vth_n, devices.vth_ax, vssa)
-    coefficients = np.array([-fit.a2, fit.a3, fit.a4, 0.0, -k * x ** 2 / (2 * y ** 2), k * x / y])
+    # a threshold rise lowers the overdrive, so the margin moves by dV/dx and dV/dy
+    coefficients = np.array([-fit.a2, fit.a3, fit.a4, 0.0, on_y, on_x])
     return trip - read, coefficients
 
 
@@ -160,7 +256,9 @@ def predict(fit, devices, vdd, vssa=0.0, weak_pull_up=0.0):
 
     weak_pull_up raises the threshold of the pull-up on q (the device that drives q high),
     the ageing stand-in of section III (V_nbtii); it lowers the margin while qb holds 0.
+    A fit with a ladder is evaluated with its coefficients at vdd.
     """
+    fit = fit.at(vdd)
     sigmas = np.array([devices.sigma_p, devices.sigma_n, devices.sigma_ax] * 2)
     # margin while q holds 0: qb's inverter trips, q is read
     mean_q, on_q = _side(fit, devices, vdd, vssa, 0.0)
@@ -175,11 +273,16 @@ def predict(fit, devices, vdd, vssa=0.0, weak_pull_up=0.0):
     return Prediction(Side(mean_q, sigma_q), Side(mean_qb, sigma_qb), correlation, mean, sigma)
 
 
+def range_end(devices, vssa=0.0):
+    """Lowest VDD of the model's range: 20 mV of overdrive on both NMOS of the read."""
+    return max(devices.vth_ax, devices.vth_n + devices.body_n * vssa) + vssa + 0.02
+
+
 def supply_floor(fit, devices, vssa=0.0, weak_pull_up=0.0, high=2.0):
     """Lowest VDD at which mean minus 4 sigma of the per-cell minimum is zero, and whether the model's range
     ended first. The model holds only while both NMOS keep some overdrive, so where the margin is still
     positive at that end, the end is returned as the floor and flagged."""
-    low = max(devices.vth_ax, devices.vth_n + devices.body_n * vssa) + vssa + 0.02
+    low = range_end(devices, vssa)
 
     def margin(vdd):
         return predict(fit, devices, vdd, vssa, weak_pull_up).mean_minus_4sigma

@@ -1,4 +1,5 @@
-"""Fits the read-margin model at one corner and checks it against a fixed-seed mismatch population.
+"""Fits the read-margin model at one corner and checks it against fixed-seed mismatch populations at the
+corner's supply, at the supply floor and at 0.8 VDD.
 
 Run by signoff once per corner (bench margin_model); prints name = number figures.
 """
@@ -8,6 +9,7 @@ import re
 import subprocess
 import sys
 import time
+from dataclasses import replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -22,6 +24,10 @@ SHIFTS = (-0.05, -0.025, 0.025, 0.05)
 SUPPLY_FACTORS = (0.75, 0.85, 0.95, 1.0, 1.05, 1.15)
 RAISED_VSSA = (0.025, 0.05, 0.1)
 BODY_VSB = 0.1
+# rungs of the ladder above the end of the model's range; 0.8 VDD, where the model is checked, lies between two
+LADDER_FACTORS = (0.6, 0.7, 0.9, 1.0, 1.15)
+LADDER_VSSA = (0.025, 0.05)
+LOW_FACTOR = 0.8
 
 VALUE = re.compile(r"^\s*(?:dc\d+\.)?([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
@@ -80,6 +86,29 @@ def conditions(vdd):
     return found
 
 
+def read_vssa():
+    """VSSA during a read: the corner's SIGNOFF_VSSA, or the access bench's bound."""
+    return float(os.environ.get("SIGNOFF_VSSA") or margin_decks.READ_VSSA)
+
+
+def ladder_supplies(vdd, devices, vssa):
+    """The end of the model's range at the read VSSA, and each ladder factor of VDD at least 20 mV above it."""
+    end = margin.range_end(devices, vssa)
+    return [end] + [vdd * factor for factor in LADDER_FACTORS if vdd * factor > end + 0.02]
+
+
+def ladder_conditions(supplies):
+    """At each rung: the nominal cell, each role's threshold shifted on both halves, and VSSA raised."""
+    found = []
+    for supply in supplies:
+        found.append(margin_decks.Condition(supply))
+        for shift in SHIFTS:
+            for trip_role, read_role in (("p", "n"), ("n", "ax"), ("ax", "n")):
+                found.append(margin_decks.Condition(supply, 0.0, {("Q", trip_role): shift, ("QB", read_role): shift}))
+        found += [margin_decks.Condition(supply, vssa) for vssa in LADDER_VSSA]
+    return found
+
+
 def fit_rows(found, values, devices):
     """Read rows (vdd, vssa, vth_ax, vth_n, body_n, v_read) and trip rows (vdd, vssa, vth_p, vth_n, vth_ax, v_trip)."""
     reads, trips = [], []
@@ -96,7 +125,8 @@ def fit_rows(found, values, devices):
 
 
 def characterise(folder, header, netlist, vdd):
-    """The cell's roles, its thresholds and sigmas at the corner, and the fitted k and a1 to a5."""
+    """The cell's roles, its thresholds and sigmas at the corner, the reference's k and a1 to a5 fitted
+    over the supply sweep, and the knee and ladder fitted from the end of the model's range up."""
     bitcell = cell_netlist.load(netlist)
     cell_netlist.check_symmetric(bitcell)
     avt = cell_netlist.kit_mismatch(os.environ["PDK_ROOT"])
@@ -113,6 +143,13 @@ def characterise(folder, header, netlist, vdd):
     reads, trips = fit_rows(found, values, devices)
     fit = margin.fit_trip(trips)
     fit = margin.Fit(margin.fit_read(reads), fit.a1, fit.a2, fit.a3, fit.a4, fit.a5)
+    supplies = ladder_supplies(vdd, devices, read_vssa())
+    found = ladder_conditions(supplies)
+    values = run_deck(folder, "ladder", margin_decks.fit_sweeps(bitcell, found), header, netlist)
+    reads, trips = fit_rows(found, values, devices)
+    # the knee comes from the lowest rung, whose tail cells are below threshold
+    knee = margin.fit_knee([row for row in reads if row[0] == supplies[0]])
+    fit = replace(fit, knee=knee, ladder=margin.fit_ladder(reads, trips, knee))
     return bitcell, devices, fit
 
 
@@ -128,13 +165,18 @@ def simulate_population(folder, header, netlist, bitcell, seed, vssa=0.0, weak_p
     return need(values, ["rm_mean_mv", "rm_sigma_mv", "side_q_mean_mv", "side_qb_mean_mv"], f"the {name} deck")
 
 
+def error_pct(predicted_volts, simulated_mv):
+    """The model's error against the population, as a share of the population's figure."""
+    return abs(1000 * predicted_volts - simulated_mv) / abs(simulated_mv) * 100
+
+
 def main():
     start = time.monotonic()
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    vssa = float(os.environ.get("SIGNOFF_VSSA") or margin_decks.READ_VSSA)
+    vssa = read_vssa()
     seed = int(os.environ.get("SIGNOFF_SEED") or POPULATION_SEED)
     temp = float(os.environ["SIGNOFF_TEMP"])
     if not re.search(rf"(?m)^\.temp\s+{temp:g}\s*$", header.read_text()):
@@ -144,10 +186,15 @@ def main():
     predicted = margin.predict(fit, devices, vdd, vssa)
     floor, floor_at_model_limit = margin.supply_floor(fit, devices, vssa)
     mean_mv, sigma_mv, side_q_mv, side_qb_mv = simulate_population(folder, header, netlist, bitcell, seed, vssa)
+    # the same cells at the floor and at 0.8 VDD: same seed, same count, only the supply differs
+    away = {}
+    for label, supply in (("floor", floor), ("low", LOW_FACTOR * vdd)):
+        simulated = simulate_population(folder, header, netlist, bitcell, seed, vssa, name=f"population_{label}", vdd=supply)
+        away[label] = (supply, margin.predict(fit, devices, supply, vssa), simulated[:2])
 
     figures = {
-        "mean_error_pct": abs(1000 * predicted.mean - mean_mv) / abs(mean_mv) * 100,
-        "sigma_error_pct": abs(1000 * predicted.sigma - sigma_mv) / sigma_mv * 100,
+        "mean_error_pct": error_pct(predicted.mean, mean_mv),
+        "sigma_error_pct": error_pct(predicted.sigma, sigma_mv),
         "predicted_mean_mv": 1000 * predicted.mean,
         "predicted_sigma_mv": 1000 * predicted.sigma,
         "predicted_m4s_mv": 1000 * predicted.mean_minus_4sigma,
@@ -166,6 +213,21 @@ def main():
         "predicted_m4s_vssa50_mv": 1000 * margin.predict(fit, devices, vdd, 0.05).mean_minus_4sigma,
         "floor_mv": 1000 * floor,
         "floor_at_model_limit": int(floor_at_model_limit),
+        "knee_mv": 1000 * fit.knee,
+        "ladder_rungs": len(fit.ladder),
+    }
+    for label, (supply, model, (away_mean_mv, away_sigma_mv)) in away.items():
+        figures |= {
+            f"{label}_vdd_mv": 1000 * supply,
+            f"{label}_mean_mv": away_mean_mv,
+            f"{label}_sigma_mv": away_sigma_mv,
+            f"{label}_m4s_mv": away_mean_mv - 4 * away_sigma_mv,
+            f"{label}_predicted_mean_mv": 1000 * model.mean,
+            f"{label}_predicted_sigma_mv": 1000 * model.sigma,
+            f"{label}_mean_error_pct": error_pct(model.mean, away_mean_mv),
+            f"{label}_sigma_error_pct": error_pct(model.sigma, away_sigma_mv),
+        }
+    figures |= {
         "population_cells": POPULATION,
         "run_s": time.monotonic() - start,
     }

@@ -140,3 +140,141 @@ def test_supply_floor_flags_the_end_of_the_model():
 def test_no_overdrive_raises():
     with pytest.raises(ValueError):
         margin.predict(FIT, DEVICES, 0.4)
+
+
+# smooth overdrive and coefficients at several supplies
+
+def test_overdrive_by_hand():
+    # u(0) = knee ln 2; far above threshold u(V) = V; knee 0 leaves V unchanged
+    assert margin.overdrive(0.0, 0.09)[0] == pytest.approx(0.09 * math.log(2), abs=1e-12)
+    assert margin.overdrive(0.0, 0.09)[1] == pytest.approx(0.5, abs=1e-12)
+    assert margin.overdrive(0.8, 0.05)[0] == pytest.approx(0.8, abs=1e-7)
+    assert margin.overdrive(0.3)[0] == 0.3
+    assert margin.overdrive(0.3)[1] == 1.0
+    assert margin.overdrive(0.3)[2] == 0.0
+
+
+@pytest.mark.parametrize("volts", [-0.05, 0.02, 0.3])
+def test_overdrive_derivatives_against_differences(volts):
+    knee, step = 0.09, 1e-5
+    value, slope, bend = margin.overdrive(volts, knee)
+    above, below = margin.overdrive(volts + step, knee)[0], margin.overdrive(volts - step, knee)[0]
+    assert slope == pytest.approx((above - below) / (2 * step), rel=1e-6)
+    assert bend == pytest.approx((above - 2 * value + below) / step ** 2, rel=1e-4)
+
+
+def test_read_voltage_with_knee_by_hand():
+    # both overdrives 0.8 V: u = 0.8 + 0.1 ln(1 + exp(-8)), and V_read = k u / 2
+    u = 0.8 + 0.1 * math.log1p(math.exp(-8))
+    assert margin.read_voltage(0.5, 1.2, 0.4, 0.4, knee=0.1) == pytest.approx(0.25 * u, abs=1e-12)
+    # below threshold the read voltage stays positive where equation 8 has no meaning
+    assert margin.read_voltage(0.5, 0.38, 0.4, 0.4, knee=0.1) > 0
+
+
+def test_range_end_by_hand():
+    # max(0.442, 0.456 + 0.12 * 0.025) + 0.025 + 0.02
+    assert margin.range_end(DEVICES, 0.025) == pytest.approx(0.459 + 0.045, abs=1e-12)
+    assert margin.supply_floor(FIT, DEVICES, 0.025)[0] == pytest.approx(0.504, abs=1e-12)
+
+
+LADDER = (margin.Rung(0.5, 0.8, 0.48, 0.31, 0.45, -0.17, 0.53),
+          margin.Rung(0.8, 0.5, 0.44, 0.22, 0.49, -0.22, 0.57),
+          margin.Rung(1.2, 0.42, 0.47, 0.08, 0.46, -0.37, 0.54))
+LADDER_FIT = margin.Fit(0.42, 0.47, 0.08, 0.46, -0.37, 0.54, knee=0.09, ladder=LADDER)
+
+
+def test_ladder_interpolates_and_holds_its_ends():
+    # 0.65 V is halfway between the first two rungs
+    middle = LADDER_FIT.at(0.65)
+    assert middle.k == pytest.approx(0.65, abs=1e-12)
+    assert middle.a2 == pytest.approx(0.265, abs=1e-12)
+    assert middle.a4 == pytest.approx(-0.195, abs=1e-12)
+    assert middle.knee == 0.09
+    assert middle.ladder == ()
+    assert LADDER_FIT.at(0.4).a2 == pytest.approx(0.31, abs=1e-12)
+    assert LADDER_FIT.at(1.4).k == pytest.approx(0.42, abs=1e-12)
+    assert FIT.at(0.7) is FIT
+
+
+def test_predict_with_a_ladder_uses_the_rung_at_its_supply():
+    for vdd in (0.55, 0.8, 1.0):
+        found = margin.predict(LADDER_FIT, DEVICES, vdd, 0.025)
+        single = margin.predict(LADDER_FIT.at(vdd), DEVICES, vdd, 0.025)
+        assert (found.mean, found.sigma) == pytest.approx((single.mean, single.sigma), abs=1e-12)
+
+
+def knee_rows(knee, k, supplies):
+    reads, trips = [], []
+    for vdd in supplies:
+        fit = LADDER_FIT.at(vdd)
+        for shift_p, shift_n, shift_ax, vssa in ((0, 0, 0, 0), (0.05, 0, 0, 0), (0, -0.05, 0, 0), (0, 0.05, 0, 0),
+                                                 (0, 0, -0.05, 0), (0, 0, 0.05, 0), (0, 0, 0, 0.025), (0, 0, 0, 0.05)):
+            vth_p, vth_n, vth_ax = DEVICES.vth_p + shift_p, DEVICES.vth_n + shift_n, DEVICES.vth_ax + shift_ax
+            reads.append((vdd, vssa, vth_ax, vth_n, DEVICES.body_n,
+                          margin.read_voltage(k(vdd), vdd, vth_ax, vth_n, vssa, DEVICES.body_n, knee)))
+            trips.append((vdd, vssa, vth_p, vth_n, vth_ax, margin.trip_voltage(fit, vdd, vth_p, vth_n, vth_ax, vssa)))
+    return reads, trips
+
+
+def test_fit_knee_and_ladder_return_known_coefficients():
+    def k(vdd):
+        return 0.9 - 0.4 * vdd
+
+    reads, trips = knee_rows(0.09, k, (0.5, 0.8, 1.2))
+    knee = margin.fit_knee([row for row in reads if row[0] == 0.5])
+    assert knee == pytest.approx(0.09, rel=1e-3)
+    ladder = margin.fit_ladder(reads, trips, 0.09)
+    assert [rung.vdd for rung in ladder] == [0.5, 0.8, 1.2]
+    for rung, known in zip(ladder, LADDER):
+        assert rung.k == pytest.approx(k(rung.vdd), rel=1e-9)
+        for name in ("a1", "a2", "a3", "a4", "a5"):
+            assert getattr(rung, name) == pytest.approx(getattr(known, name), rel=1e-9), name
+
+
+def test_fit_knee_on_square_law_rows_finds_no_bend():
+    # every knee far below the overdrives fits square-law rows, so the knee found is one of them
+    reads, _ = knee_rows(0.0, lambda vdd: 0.42, (1.2,))
+    knee = margin.fit_knee(reads)
+    assert knee < 0.01
+    assert margin.fit_read(reads, knee) == pytest.approx(0.42, rel=1e-3)
+
+
+def test_fit_refuses_a_ladder_of_one_rung_and_rows_that_vary_one_threshold():
+    with pytest.raises(ValueError):
+        margin.fit_ladder(*knee_rows(0.09, lambda vdd: 0.42, (1.2,)), 0.09)
+    reads, _ = knee_rows(0.09, lambda vdd: 0.42, (1.2,))
+    with pytest.raises(ValueError):
+        margin.fit_knee([row for row in reads if row[2] == DEVICES.vth_ax])
+
+
+def test_predict_with_knee_against_monte_carlo_of_the_same_equations():
+    fit = margin.Fit(0.8, 0.48, 0.31, 0.45, -0.17, 0.53, knee=0.09)
+    vdd, vssa = 0.504, 0.025
+    generator = np.random.default_rng(13)
+    count = 400000
+    shifts = generator.standard_normal((6, count)) * np.array(
+        [DEVICES.sigma_p, DEVICES.sigma_n, DEVICES.sigma_ax] * 2)[:, None]
+    vth = {role: getattr(DEVICES, f"vth_{role}") for role in ("p", "n", "ax")}
+    p_q, n_q, ax_q, p_qb, n_qb, ax_qb = (vth[role] + shift for role, shift in zip(("p", "n", "ax") * 2, shifts))
+
+    def read(vth_ax, vth_n):
+        return margin.read_voltage(fit.k, vdd, vth_ax, vth_n, vssa, DEVICES.body_n, fit.knee)
+
+    def trip(vth_p, vth_n, vth_ax):
+        return margin.trip_voltage(fit, vdd, vth_p, vth_n, vth_ax, vssa)
+
+    side_q = trip(p_qb, n_qb, ax_qb) - read(ax_q, n_q)
+    side_qb = trip(p_q, n_q, ax_q) - read(ax_qb, n_qb)
+    lower = np.minimum(side_q, side_qb)
+    found = margin.predict(fit, DEVICES, vdd, vssa)
+    # the second-order term carries the read voltage's curvature into the mean
+    assert found.side_q.mean == pytest.approx(side_q.mean(), abs=3e-4)
+    # at the end of the range, 20 mV above threshold, section III's linearisation leaves each side's
+    # sigma about 6 percent below that of its own equations
+    assert found.side_q.sigma == pytest.approx(side_q.std(), rel=0.08)
+    assert found.side_q.sigma < side_q.std()
+    assert found.mean == pytest.approx(lower.mean(), abs=1e-3)
+    # the read voltage's bend skews each side (skewness about -0.7 here), and the Gaussian sides of
+    # section III then put the minimum's sigma about 22 percent below that of its own equations
+    assert found.sigma == pytest.approx(lower.std(), rel=0.25)
+    assert found.sigma < lower.std()

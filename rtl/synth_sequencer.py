@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Synthesise dubhe_sequencer onto sg13g2 cells and write it as a SPICE subcircuit."""
+"""Take dubhe_sequencer through the stock OpenROAD flow and write its final netlist as a SPICE subcircuit."""
 
 import argparse
 import json
@@ -16,7 +16,9 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" /
 TOP = "dubhe_sequencer"
 PORTS = ["CLK", "RST_N", "PD", "HDR_B", "FTR", "ISO", "READY"]
 SUPPLIES = {"VDD": "VDDC", "VSS": "VSS"}
-DONT_USE = ["sg13g2_lgcp_1", "sg13g2_sighold", "sg13g2_slgcp_1", "sg13g2_dfrbp_2"]
+FLOW = ROOT / "flow" / "sequencer_flow.sh"
+# no logic: fill cells have only supply pins, and an antenna diode only loads its net
+DROPPED = ("sg13g2_fill_", "sg13g2_antennanp")
 
 
 class MappingError(Exception):
@@ -44,20 +46,21 @@ def read_subckts(path):
     return cells
 
 
-def run_yosys(rtl, liberty, json_out, log_out):
-    dont_use = " ".join(f"-dont_use {c}" for c in DONT_USE)
+def run_flow(rtl, work):
+    """The final Verilog netlist of the stock flow, run in work."""
+    env = dict(os.environ, SEQUENCER_RTL=str(Path(rtl).resolve()))
+    done = subprocess.run(["sh", str(FLOW), "--netlist", str(work)], env=env, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise MappingError(f"the flow failed ({done.returncode}): {done.stderr.strip()[-2000:]}")
+    return Path(done.stdout.strip().splitlines()[-1])
+
+
+def read_netlist(netlist, liberty, json_out, log_out):
+    """The gate-level netlist as Yosys JSON, with the cells' pin directions from Liberty."""
     script = "; ".join([
         f"read_liberty -lib {shlex.quote(str(liberty))}",
-        f"read_slang {shlex.quote(str(rtl))} --top {TOP}",
+        f"read_verilog {shlex.quote(str(netlist))}",
         f"hierarchy -check -top {TOP}",
-        "synth -flatten -nofsm -top " + TOP,
-        f"dfflibmap -liberty {shlex.quote(str(liberty))} {dont_use}",
-        f"abc -liberty {shlex.quote(str(liberty))} {dont_use}",
-        "opt_clean -purge",
-        "hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO",
-        "splitnets -ports",
-        "insbuf -buf sg13g2_buf_1 A X",
-        "opt_clean -purge",
         "check -assert",
         f"stat -liberty {shlex.quote(str(liberty))}",
         f"write_json {shlex.quote(str(json_out))}",
@@ -69,24 +72,37 @@ def run_yosys(rtl, liberty, json_out, log_out):
 
 
 def bit_names(module):
-    """One name per net bit: the port name, else the shortest readable net name."""
+    """One name per net bit: the port name, else the shortest readable net name, each unique."""
     names = {}
+    taken = set()
+
+    # SPICE names ignore case
+    def claim(bit, name):
+        unique, suffix = name, 1
+        while unique.lower() in taken:
+            unique, suffix = f"{name}_{suffix}", suffix + 1
+        taken.add(unique.lower())
+        names[bit] = unique
+
     for name, port in module["ports"].items():
         for k, bit in enumerate(port["bits"]):
-            names[bit] = name if len(port["bits"]) == 1 else f"{name}_{k}"
+            claim(bit, name if len(port["bits"]) == 1 else f"{name}_{k}")
     candidates = sorted(module["netnames"].items(), key=lambda item: (item[1].get("hide_name", 0), len(item[0])))
     for name, net in candidates:
         for k, bit in enumerate(net["bits"]):
             if isinstance(bit, int) and bit not in names:
-                base = re.sub(r"[^A-Za-z0-9_]", "_", name).strip("_") or "n"
-                names[bit] = base if len(net["bits"]) == 1 else f"{base}_{k}"
+                base = re.sub(r"[^A-Za-z0-9_]", "_", name).strip("_")
+                # a leading letter: the flow's net _0_ would otherwise become node 0, the ground
+                if not base[:1].isalpha():
+                    base = "n" + base
+                claim(bit, base if len(net["bits"]) == 1 else f"{base}_{k}")
     return names
 
 
 def map_netlist(netlist, subckts):
     module = netlist["modules"].get(TOP)
     if module is None:
-        raise MappingError(f"no module {TOP} in the synthesised netlist")
+        raise MappingError(f"no module {TOP} in the netlist")
     if sorted(module["ports"]) != sorted(PORTS):
         raise MappingError(f"ports {sorted(module['ports'])} are not {sorted(PORTS)}")
 
@@ -97,7 +113,8 @@ def map_netlist(netlist, subckts):
     names = bit_names(module)
     used = set(names.values())
     instances = []
-    for index, (cell_name, cell) in enumerate(sorted(module["cells"].items())):
+    cells = [(name, cell) for name, cell in sorted(module["cells"].items()) if not cell["type"].startswith(DROPPED)]
+    for index, (cell_name, cell) in enumerate(cells):
         kind = cell["type"]
         if kind not in subckts:
             raise MappingError(f"cell {kind} ({cell_name}) has no .subckt in the kit SPICE")
@@ -127,14 +144,14 @@ def map_netlist(netlist, subckts):
             nodes.append(names[bit])
         instances.append((f"x{index}", nodes, kind))
     if not instances:
-        raise MappingError("the synthesised netlist has no cells")
+        raise MappingError("the netlist has no cells")
     return instances
 
 
 def write_spice(instances, out, command):
     lines = [
         f"* generated by `{command}`, do not edit",
-        f"* from rtl/{TOP}.sv, synthesised by Yosys onto sg13g2_stdcell cells",
+        f"* from rtl/{TOP}.sv, the final netlist of the stock OpenROAD flow (flow/sequencer_flow.sh)",
         f".subckt {TOP} {' '.join(PORTS)} VDDC VSS",
     ]
     lines += [f"{name} {' '.join(nodes)} {kind}" for name, nodes, kind in instances]
@@ -145,6 +162,7 @@ def write_spice(instances, out, command):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--rtl", default=ROOT / "rtl" / f"{TOP}.sv")
+    parser.add_argument("--netlist", help="a final netlist to map, in place of a run of the flow")
     parser.add_argument("--liberty", default=KIT / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib")
     parser.add_argument("--kit-spice", default=KIT / "spice" / "sg13g2_stdcell.spice")
     parser.add_argument("--work", default=ROOT / "build" / "sequencer")
@@ -152,15 +170,17 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        for label, path in (("RTL", args.rtl), ("Liberty", args.liberty), ("kit SPICE", args.kit_spice)):
+        inputs = [("Liberty", args.liberty), ("kit SPICE", args.kit_spice)]
+        inputs.append(("netlist", args.netlist) if args.netlist else ("RTL", args.rtl))
+        for label, path in inputs:
             if not Path(path).is_file():
                 raise MappingError(f"{label} not found: {path}")
         subckts = read_subckts(args.kit_spice)
         work = Path(args.work)
         work.mkdir(parents=True, exist_ok=True)
-        run_yosys(args.rtl, args.liberty, work / f"{TOP}.json", work / "yosys.log")
-        netlist = json.loads((work / f"{TOP}.json").read_text())
-        instances = map_netlist(netlist, subckts)
+        netlist = args.netlist or run_flow(args.rtl, work / "flow")
+        read_netlist(netlist, args.liberty, work / f"{TOP}.json", work / "yosys.log")
+        instances = map_netlist(json.loads((work / f"{TOP}.json").read_text()), subckts)
     except (MappingError, json.JSONDecodeError, OSError) as error:
         print(f"synth_sequencer: {error}", file=sys.stderr)
         return 1

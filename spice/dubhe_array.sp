@@ -1,4 +1,4 @@
-* 16 columns with their estimated wire loads
+* 16 columns; each drawn column carries its own bitline and wordline wire
 
 .subckt dubhe_array WL[15] WL[14] WL[13] WL[12] WL[11] WL[10] WL[9] WL[8]
 + WL[7] WL[6] WL[5] WL[4] WL[3] WL[2] WL[1] WL[0]
@@ -23,21 +23,4 @@ xcol13 BL13 BLB13 WL[15] WL[14] WL[13] WL[12] WL[11] WL[10] WL[9] WL[8] WL[7] WL
 xcol14 BL14 BLB14 WL[15] WL[14] WL[13] WL[12] WL[11] WL[10] WL[9] WL[8] WL[7] WL[6] WL[5] WL[4] WL[3] WL[2] WL[1] WL[0] PCH_B D[14] WEN CLK SAE ISO Q[14] VDD VDDP VSSA VSS dubhe_column
 xcol15 BL15 BLB15 WL[15] WL[14] WL[13] WL[12] WL[11] WL[10] WL[9] WL[8] WL[7] WL[6] WL[5] WL[4] WL[3] WL[2] WL[1] WL[0] PCH_B D[15] WEN CLK SAE ISO Q[15] VDD VDDP VSSA VSS dubhe_column
 
-* estimated wire loads, dropped once the column is drawn and extracted
-xbitline0 BL0 BLB0 VSS dubhe_bitline_load
-xbitline1 BL1 BLB1 VSS dubhe_bitline_load
-xbitline2 BL2 BLB2 VSS dubhe_bitline_load
-xbitline3 BL3 BLB3 VSS dubhe_bitline_load
-xbitline4 BL4 BLB4 VSS dubhe_bitline_load
-xbitline5 BL5 BLB5 VSS dubhe_bitline_load
-xbitline6 BL6 BLB6 VSS dubhe_bitline_load
-xbitline7 BL7 BLB7 VSS dubhe_bitline_load
-xbitline8 BL8 BLB8 VSS dubhe_bitline_load
-xbitline9 BL9 BLB9 VSS dubhe_bitline_load
-xbitline10 BL10 BLB10 VSS dubhe_bitline_load
-xbitline11 BL11 BLB11 VSS dubhe_bitline_load
-xbitline12 BL12 BLB12 VSS dubhe_bitline_load
-xbitline13 BL13 BLB13 VSS dubhe_bitline_load
-xbitline14 BL14 BLB14 VSS dubhe_bitline_load
-xbitline15 BL15 BLB15 VSS dubhe_bitline_load
 .ends dubhe_array

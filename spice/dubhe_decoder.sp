@@ -24,21 +24,4 @@ xrow13 PA1 PB3 WLEN ISO WL[13] VDDP VDDC VSS dubhe_row_driver
 xrow14 PA2 PB3 WLEN ISO WL[14] VDDP VDDC VSS dubhe_row_driver
 xrow15 PA3 PB3 WLEN ISO WL[15] VDDP VDDC VSS dubhe_row_driver
 
-* wordline wire, estimated
-xwire0 WL[0] VSS dubhe_wordline_load
-xwire1 WL[1] VSS dubhe_wordline_load
-xwire2 WL[2] VSS dubhe_wordline_load
-xwire3 WL[3] VSS dubhe_wordline_load
-xwire4 WL[4] VSS dubhe_wordline_load
-xwire5 WL[5] VSS dubhe_wordline_load
-xwire6 WL[6] VSS dubhe_wordline_load
-xwire7 WL[7] VSS dubhe_wordline_load
-xwire8 WL[8] VSS dubhe_wordline_load
-xwire9 WL[9] VSS dubhe_wordline_load
-xwire10 WL[10] VSS dubhe_wordline_load
-xwire11 WL[11] VSS dubhe_wordline_load
-xwire12 WL[12] VSS dubhe_wordline_load
-xwire13 WL[13] VSS dubhe_wordline_load
-xwire14 WL[14] VSS dubhe_wordline_load
-xwire15 WL[15] VSS dubhe_wordline_load
 .ends dubhe_decoder

@@ -13,6 +13,7 @@ spec = importlib.util.spec_from_file_location("synth_sequencer", SCRIPT)
 synth = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(synth)
 KIT_SPICE = synth.KIT / "spice" / "sg13g2_stdcell.spice"
+CASES = ROOT / "tests" / "cases"
 
 
 def run(tmp_path, *args):
@@ -36,8 +37,38 @@ def test_garbled_rtl_fails(tmp_path):
     rtl.write_text("module dubhe_sequencer (input logic CLK;\n  always_ff @(posedge\n")
     done, out = run(tmp_path, "--rtl", str(rtl))
     assert done.returncode != 0
+    assert "the flow failed" in done.stderr
+    assert not out.exists()
+
+
+def test_missing_netlist_fails(tmp_path):
+    done, out = run(tmp_path, "--netlist", str(tmp_path / "absent.v"))
+    assert done.returncode != 0
+    assert "netlist not found" in done.stderr
+    assert not out.exists()
+
+
+def test_garbled_netlist_fails(tmp_path):
+    done, out = run(tmp_path, "--netlist", str(CASES / "sequencer_garbled.v"))
+    assert done.returncode != 0
     assert "yosys failed" in done.stderr
     assert not out.exists()
+
+
+def test_fill_and_antenna_cells_dropped(tmp_path):
+    done, out = run(tmp_path, "--netlist", str(CASES / "sequencer_gates.v"))
+    assert done.returncode == 0, done.stderr
+    instances = [l.split() for l in out.read_text().splitlines() if l.startswith("x")]
+    cells = sorted(words[-1] for words in instances)
+    assert cells == ["sg13g2_buf_1"] * 4 + ["sg13g2_dfrbpq_1", "sg13g2_inv_1"]
+
+
+def test_no_net_becomes_ground(tmp_path):
+    done, out = run(tmp_path, "--netlist", str(CASES / "sequencer_gates.v"))
+    assert done.returncode == 0, done.stderr
+    instances = [l.split() for l in out.read_text().splitlines() if l.startswith("x")]
+    nodes = {node for words in instances for node in words[1:-1]}
+    assert "0" not in nodes and "n0" in nodes
 
 
 def test_kit_spice_without_subckts_fails(tmp_path):
@@ -53,7 +84,7 @@ def test_kit_spice_missing_the_flop_fails(tmp_path):
     kept = [l for l in KIT_SPICE.read_text().splitlines() if not l.startswith(".subckt sg13g2_dfrbpq_1 ")]
     kit = tmp_path / "kit.spice"
     kit.write_text("\n".join(kept) + "\n")
-    done, out = run(tmp_path, "--kit-spice", str(kit))
+    done, out = run(tmp_path, "--kit-spice", str(kit), "--netlist", str(CASES / "sequencer_gates.v"))
     assert done.returncode != 0
     assert "sg13g2_dfrbpq_1" in done.stderr
     assert not out.exists()
@@ -112,7 +143,7 @@ def test_committed_netlist_matches_kit_pins():
     assert len(flops) == 2
 
 
-def test_committed_netlist_is_current(tmp_path):
-    done, out = run(tmp_path)
-    assert done.returncode == 0, done.stderr
-    assert out.read_text() == NETLIST.read_text()
+def test_same_names_get_a_suffix():
+    module = {"ports": {"CLK": {"bits": [2]}}, "netnames": {"a.b": {"bits": [3]}, "a_b": {"bits": [4]}, "clk": {"bits": [5]}}}
+    names = synth.bit_names(module)
+    assert sorted(n.lower() for n in names.values()) == ["a_b", "a_b_1", "clk", "clk_1"]

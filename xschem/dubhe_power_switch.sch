@@ -4,8 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {header: W = 9 um, L = 0.18 um. Off current 0.73 nA/um at ff, 1.32 V, 70 C (2.5 nA/um at 0.13 um),
-so about 6.6 nA with VDDP collapsed. On resistance 250 ohm at ff, 385 ohm at ss.} -260 -330 0 0 0.25 0.25 {}
+T {header: W = 18 um, L = 0.18 um. Off current 0.73 nA/um at ff, 1.32 V, 70 C (2.5 nA/um at 0.13 um),
+so about 13 nA with VDDP held at 0. On resistance about 190 ohm at ss. With the decoupling below it holds
+VDDP within 10 percent of VDD during reads; 9 um alone let VDDP fall 26 percent at ss.} -260 -330 0 0 0.25 0.25 {}
 T {footer: W = 40 um, L = 0.13 um, sized for a read of 16 cells (16 x 75 uA at ff) to raise VSSA
 by about 20 mV. Its off current at VSSA (0.5 nA/um at ff) is then well above 20 percent of the array
 current, so the clamp is sized with the footer leaking beside it.} -260 190 0 0 0.25 0.25 {}
@@ -19,8 +20,8 @@ C {iopin.sym} -440 -80 0 0 {name=p5 lab=HDR_B}
 C {iopin.sym} -440 -50 0 0 {name=p6 lab=FTR}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=Mheader
 l=0.18u
-w=9u
-ng=6
+w=18u
+ng=12
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -65,3 +66,31 @@ C {lab_pin.sym} 320 110 0 1 {name=l13 sig_type=std_logic lab=clamp_mid}
 C {lab_pin.sym} 320 170 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 140 0 0 {name=l15 sig_type=std_logic lab=clamp_mid}
 C {lab_pin.sym} 320 140 0 1 {name=l16 sig_type=std_logic lab=VSS}
+T {discharge: always on, gate HDR_B, so VDDP is held at 0 whenever the header is off. Without it the
+decoupling keeps VDDP up for tens of ms at ss. Minimum width keeps its crowbar small while HDR_B falls.} 560 -330 0 0 0.25 0.25 {}
+T {decoupling: 1000 um2 of lv NMOS gate on VDDP, about 15 pF, supplies the charge of a read;
+no leakage in sleep, where VDDP is at 0.} 560 190 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 0 {name=Mdischarge
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -230 0 1 {name=l17 sig_type=std_logic lab=VDDP}
+C {lab_pin.sym} 620 -170 0 1 {name=l18 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 -200 0 0 {name=l19 sig_type=std_logic lab=HDR_B}
+C {lab_pin.sym} 620 -200 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=Mdecap
+l=1u
+w=1000u
+ng=100
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 70 0 1 {name=l21 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 130 0 1 {name=l22 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 100 0 0 {name=l23 sig_type=std_logic lab=VDDP}
+C {lab_pin.sym} 620 100 0 1 {name=l24 sig_type=std_logic lab=VSS}

@@ -1,0 +1,90 @@
+`timescale 1ns / 1fs
+
+module model_bench_tb;
+
+  localparam real PERIOD = 20.0;
+  localparam logic [3:0] ADDRESS = 4'd5;
+  localparam logic [15:0] WORD = 16'ha5c3;
+
+  real VDD, VDDC, VSS;
+  logic CLK, RST_N, PD, CE, WE;
+  logic [3:0] A;
+  logic [15:0] D;
+  wire [15:0] Q;
+  wire READY;
+
+  real vdd, point;
+  int count, file, found;
+  string points;
+  realtime read_edge, valid_at;
+
+  dubhe_retain_model dut (
+    .VDD(VDD), .VDDC(VDDC), .VSS(VSS), .CLK(CLK), .RST_N(RST_N), .PD(PD), .CE(CE), .WE(WE), .A(A), .D(D),
+    .Q(Q), .READY(READY)
+  );
+
+  initial begin
+    if (!$value$plusargs("vdd=%f", vdd)) $fatal(1, "model_bench_tb: no +vdd");
+    VDD = vdd;
+    VDDC = vdd;
+    VSS = 0.0;
+    CLK = 1'b0;
+    forever #(PERIOD / 2) CLK = ~CLK;
+  end
+
+  initial begin
+    if (!$value$plusargs("points=%s", points)) $fatal(1, "model_bench_tb: no +points");
+    if (!$value$plusargs("count=%d", count)) $fatal(1, "model_bench_tb: no +count");
+    RST_N = 1'b0;
+    PD = 1'b1;
+    CE = 1'b0;
+    WE = 1'b0;
+    A = ADDRESS;
+    D = WORD;
+    #(PERIOD / 4) RST_N = 1'b1;
+
+    // asleep, then woken
+    repeat (2) @(posedge CLK);
+    #0.3 PD = 1'b0;
+    while (READY !== 1'b1) @(posedge CLK);
+
+    // a few idle cycles, so that the switches have settled before the read
+    repeat (4) @(posedge CLK);
+    #0.3 CE = 1'b1;
+    WE = 1'b1;
+    @(posedge CLK);
+    #0.3 WE = 1'b0;
+    @(posedge CLK);
+    read_edge = $realtime;
+    valid_at = 0.0;
+    fork
+      wait (Q === WORD) valid_at = $realtime;
+      #(PERIOD - 1.0);
+    join_any
+    disable fork;
+    #0.3 CE = 1'b0;
+
+    $display("access_clock_ns = %0.9f", (valid_at > 0.0) ? valid_at - read_edge : -1.0);
+    $display("t_decode_wordline_ns = %0.9f", dut.t_decode_wordline * 1.0e9);
+    $display("t_access_wordline_ns = %0.9f", dut.t_access_wordline * 1.0e9);
+    $display("q_read = %h", Q);
+    $display("read_fail = %0d", dut.read_fail);
+    $display("sense_fail = %0d", dut.sense_fail);
+    $display("i_retention_na = %0.9f", dut.i_retention * 1.0e9);
+
+    // the read-failure flag at each supply around the floor
+    file = $fopen(points, "r");
+    if (file == 0) $fatal(1, "model_bench_tb: cannot open %s", points);
+    for (int i = 0; i < count; i++) begin
+      found = $fscanf(file, "%f", point);
+      if (found != 1) $fatal(1, "model_bench_tb: %s holds %0d supplies, not %0d", points, i, count);
+      VDD = point;
+      VDDC = point;
+      #1;
+      $display("point %0.9f %0d", point, dut.read_fail);
+    end
+    $fclose(file);
+    $finish;
+  end
+
+endmodule

@@ -9,3 +9,5 @@ The read voltage of equation 8 in the read-margin reference (section II) is a sq
 ## Fix
 
 margin.supply_floor returns the end of the model's range as the floor when the margin is still positive there, together with a flag. margin_model prints it as floor_mv with floor_at_model_limit = 1 (tt 476, ss 551, ff 391, sf 518, fs 424 mV). A read-failure flag set below this floor is conservative, because the cells still read correctly well below it.
+
+margin_model now also simulates the corner's population at the floor, and the project's row margin_floor_safe holds its mean minus 4 sigma at least 0 mV: at least 80.5 mV over the five corners with VSSA at 25 mV (design note Read-margin model away from the corner's supply).

@@ -45,52 +45,143 @@ READY can show a runt pulse when PD rises just after the edge at which the ladde
 
 RST_N clears both flip-flops asynchronously and is released with no synchroniser. In SLEEP with PD low, only `state[0]` has a different next value, so a release that violates recovery either takes the step or misses it. A miss costs one cycle and can never produce an illegal code.
 
-## Synthesis and netlist
+## Flow and netlist
 
-`make -C rtl sequencer` runs `rtl/synth_sequencer.py`, which rebuilds `rtl/dubhe_sequencer.spice`:
+The sequencer goes through the kit's stock OpenROAD-flow-scripts flow ($FLOW_HOME, platform ihp-sg13g2), and the macro's SPICE netlist is written from the flow's final netlist. `flow/config.mk` and `flow/constraint.sdc` set the run:
 
-1. Yosys reads the RTL with the built-in `read_slang` frontend and runs `synth -flatten -nofsm`. FSM recoding is disabled so that the Gray encoding is kept.
-2. `dfflibmap` and `abc` map onto the typical 1.20 V, 25 C sg13g2_stdcell Liberty, with the ORFS dont-use list for IHP (lgcp, sighold, slgcp, dfrbp_2). Constants, if any, go to sg13g2_tiehi and sg13g2_tielo.
-3. The script reads the `.subckt` lines of the kit's stdcell SPICE and writes each instance in that pin order, with VDD on VDDC. It stops with an error on a cell or pin that has no `.subckt` entry, an unconnected input, or a constant with no tie cell. Unconnected outputs get their own net.
-
-The netlist starts with a comment naming the command. Yosys' log is kept in `build/sequencer/yosys.log`.
-
-| Cell | Count |
+| Setting | Value |
 |---|---|
-| sg13g2_dfrbpq_1 | 2 |
-| sg13g2_and2_1 | 1 |
-| sg13g2_inv_1 | 1 |
-| sg13g2_nand2_1 | 1 |
-| sg13g2_nand3b_1 | 1 |
-| sg13g2_nor2_1 | 1 |
-| sg13g2_or2_1 | 1 |
-| sg13g2_xnor2_1 | 1 |
-| total | 9 cells, 163.3 um2 |
+| RTL | `rtl/dubhe_sequencer.sv`, read by `read_slang` |
+| clock | CLK, 20 ns (50 MHz) |
+| PD and RST_N | input delay 4 ns (20% of the period), driven by sg13g2_buf_2 |
+| HDR_B, FTR, ISO, READY | output delay 4 ns, no load set |
+| derate | `set_timing_derate` -late 1.05 and -early 0.95 |
+| corners | CORNERS = slow fast, with the kit's Liberty: slow 1.08 V, 125 C and fast 1.32 V, -40 C |
+| hold margin | HOLD_SLACK_MARGIN 0.1 ns |
+| die and core | 140 um by 140 um, core 20 um inside: the stock power ring needs a core of about 100 um |
+| placement | PLACE_DENSITY 0.3 |
+| clock tree | CTS_CLUSTER_SIZE 8 and CTS_BUF_DISTANCE 100 um, for the Liberty's fanout limit of 8 |
+| fill | sg13g2_fill_1 and sg13g2_fill_2 only, since decap cells break rule M1.b |
+| seed | OR_SEED 1 |
 
-The outputs come from X1 cells. The header and footer gates and the ISO fan-out are large loads, so their edges will be slow. The wake bench measures the effect.
+`sh flow/sequencer_flow.sh` (or `make flow`) runs the flow in a fresh `build/flow` on NUM_CORES threads (default `nproc`), then `flow/report.tcl` reads `6_final.odb` in OpenROAD with the slow and fast Liberty, the written SDC with the derate set again, and the extracted `6_final.spef`. It prints three figures and exits non-zero when the flow fails or a figure can't be read:
 
-`tests/test_sequencer_netlist.py` runs the script on a missing RTL file, garbled RTL and a kit SPICE with no `.subckt` lines or no flip-flop, and expects each to fail. It also checks that every instance in the committed netlist has as many nodes as the kit's `.subckt` line has pins, with the supplies on VDDC and VSS, and that the committed netlist matches a fresh run.
+| Figure | Meaning |
+|---|---|
+| setup_slack_ns | worst setup and recovery slack over the slow and fast corners, with the derate |
+| hold_slack_ns | worst hold and removal slack over the slow and fast corners, with the derate |
+| route_violations | violations of the router's own check (`drt::check_drc`) on the final database, fill cells included |
+
+An unconstrained design, whose slack is infinite, is an error. The flow's log is `build/flow/flow.log`, and the report with the worst paths is `build/flow/report.log`.
+
+`make -C rtl sequencer` (`make sequencer`) runs `rtl/synth_sequencer.py`, which rebuilds `rtl/dubhe_sequencer.spice`:
+
+1. It runs `flow/sequencer_flow.sh --netlist build/sequencer/flow`, the same flow in a folder of its own, and takes its `6_final.v`. The flow has already left out physical-only cells there.
+2. Yosys reads that netlist with the kit's typical Liberty as black boxes, for the pin directions, and writes it as JSON.
+3. Fill and antenna cells are dropped, since they have no logic. Buffers, clock buffers and resized cells stay.
+4. The script reads the `.subckt` lines of the kit's stdcell SPICE and writes each instance in that pin order, with VDD on VDDC. It stops with an error on a cell or pin that has no `.subckt` entry, an unconnected input, or a constant with no tie cell. Unconnected outputs get their own net. Net names are made unique regardless of case and start with a letter, so that the flow's net `_0_` never becomes node 0, the ground.
+
+The netlist starts with a comment naming the command. Yosys' log is kept in `build/sequencer/yosys.log`. The flow gives the same netlist and layout on one, two and eight threads.
+
+| Cell | Count | Role |
+|---|---|---|
+| sg13g2_dfrbpq_1 | 2 | state |
+| sg13g2_and2_1 | 1 | next state |
+| sg13g2_nand2_1 | 1 | next state |
+| sg13g2_xnor2_1 | 1 | next state |
+| sg13g2_inv_1 | 1 | HDR_B decode |
+| sg13g2_or2_2 | 1 | FTR decode |
+| sg13g2_nand3b_1 | 1 | ISO decode |
+| sg13g2_nor2_2 | 1 | READY decode |
+| sg13g2_buf_1 | 6 | port buffers on PD, RST_N and the four outputs |
+| sg13g2_buf_4 | 3 | clock tree, a root and one leaf for each flip-flop |
+| total | 18 cells, 255.8 um2 | |
+
+Every output comes from a sg13g2_buf_1 that the flow puts on each port. The header and footer gates and the ISO fan-out are large loads, so their edges will be slow. The wake bench measures the effect.
+
+### Flow results
+
+`signoff sim signoff/dubhe.toml sequencer_flow` with NUM_CORES=2, 2026-12-26, on commit 9fbeb32:
+
+| Figure | Slow corner | Fast corner | Worst | Limit |
+|---|---:|---:|---:|---|
+| setup_slack_ns | 11.333 | 11.736 | 11.333 | at least 0 |
+| hold_slack_ns | 0.445 | 0.182 | 0.182 | at least 0 |
+| route_violations | | | 0 | at most 0 |
+
+The worst setup path runs from RST_N through the ISO decode to READY at the slow corner. The worst hold path runs from one flip-flop to the other through the xnor2 at the fast corner. Without the derate, the worst slacks are 11.365 ns and 0.196 ns. The run took 77 s on two threads.
+
+`tests/test_sequencer_netlist.py` runs the script on a missing RTL file, garbled RTL, a missing or garbled netlist (`tests/cases/sequencer_garbled.v`) and a kit SPICE with no `.subckt` lines or no flip-flop, and expects each to fail. On the hand-written `tests/cases/sequencer_gates.v` it checks that fill and antenna cells are dropped and that no net becomes node 0. It also checks that every instance in the committed netlist has as many nodes as the kit's `.subckt` line has pins, with the supplies on VDDC and VSS. That the committed netlist matches a fresh run of the flow is checked by `make check-generated`, which `make check` runs.
+
+## Reset test
+
+`sh flow/sequencer_reset.sh` (or `make sequencer-reset`) runs the flow in `build/sequencer_reset/flow`, since benches share no results, and simulates its `6_final.v` with the kit's Verilog cell models in Icarus (`iverilog -g2012`). It prints `unknown_outputs = N` and exits non-zero when Icarus fails to build or run the test. Given a netlist as its argument, it tests that netlist without running the flow.
+
+The testbench, `flow/sequencer_reset.sv`, drives five copies of the netlist, one for each case. Every copy starts with its flip-flops and inputs unknown, with no initial values. Clock edges come every 20 ns.
+
+| Case | Clock during reset | PD | RST_N released |
+|---|---|---|---|
+| 0 | stopped low | low | with the clock stopped; the first rising edge 25 ns later |
+| 1 | running | low | 1 ns before a rising edge |
+| 2 | running | low | 1 ns after a rising edge |
+| 3 | running | high, low 0.3 ns after the fourth edge after release | 5 ns before a rising edge |
+| 4 | stopped high | low | with the clock stopped; a falling edge 15 ns later, the first rising edge 25 ns later |
+
+Once a case has driven RST_N low, its four outputs are sampled every 0.5 ns, off the stimulus' 1 ns grid, until 300 ns. An output that is X or Z at any sample in any case counts once, so the figure is 0 to 4. The log also gives each case's outputs just before release (SLEEP, 1 0 1 0) and at the end (ACTIVE, 0 1 0 1).
+
+`tests/test_sequencer_reset.py` runs the script on `tests/cases/sequencer_gates.v` (0 unknown outputs), on `tests/cases/sequencer_no_reset.v`, whose flip-flop is never reset (2 unknown outputs), and on a garbled and a missing netlist, which must fail.
+
+| Figure | Value | Limit |
+|---|---:|---|
+| unknown_outputs | 0 | at most 0 |
+
+`signoff sim signoff/dubhe.toml sequencer_reset` with NUM_CORES=2, 2026-12-26, on commit 9fbeb32, in 80 s, nearly all of it the flow.
 
 ## Transistor check
 
 `sh sim/sequencer/run.sh` simulates the netlist in ngspice at tt, 1.2 V and 27 C, outside CI. VDDC comes from the supply through 1 ohm. CLK (50 MHz), PD and RST_N come from PWL sources through sg13g2_buf_2, with PD changing 0.3 ns after an edge, and every output drives a sg13g2_inv_1. The stimulus releases reset mid-cycle, wakes to ACTIVE, holds PD high for four edges into SLEEP, low for four edges back to ACTIVE, reverses a request after two steps down, and asserts reset again from ISOLATED.
 
-The deck decodes the state 10 ns after each edge, checks it and the four outputs against the table, counts mid-rail crossings of HDR_B, FTR and ISO against the steps taken, and checks that ISO stays high through the reset from ISOLATED. It prints the number of failures. The last run gave 0 failures:
+The deck decodes the state 10 ns after each edge, checks it and the four outputs against the table, counts mid-rail crossings of HDR_B, FTR and ISO against the steps taken, and checks that ISO stays high through the reset from ISOLATED. It prints the number of failures. The last run, on the flow's netlist of commit ad2329e, gave 0 failures:
 
 | Figure | Value |
 |---|---|
 | states after edges 1 to 18, then reset | 0 1 2 3 3 2 1 0 0 1 2 3 3 2 1 2 3 2, then 0 |
-| CLK to READY rise | 0.354 ns |
-| PD rise to READY fall | 0.037 ns |
-| lowest ISO during the reset from ISOLATED | 1.175 V (VDDC 1.2 V) |
-| run time, one thread | about 15 s |
+| CLK to READY rise | 0.541 ns |
+| PD rise to READY fall | 0.183 ns |
+| lowest ISO during the reset from ISOLATED | 1.199 V (VDDC 1.2 V) |
+| run time, one thread | about 40 s |
 
-## Later checks
+The port buffers add about 0.19 ns to CLK to READY and 0.15 ns to PD to READY, against the Yosys netlist before the flow.
 
-These benches are not built yet. Their rows are in the limits file.
+## Self-checking bench
 
-| Check | Figure | What it will do |
-|---|---|---|
-| self-checking bench | sequencer.failures, sequencer.worst_cycles | drives the RTL with the macro's real-number model through power-down, wake, reversals at every step and PD held through saturation; checks each output against the state table after every edge, that READY is low in every cycle in which PD is high, that no access is accepted while ISO is high, and that footer-on precedes header-on precedes ISO release; reports the longest sequence in cycles (limit 4) |
-| Icarus reset test | sequencer_reset.unknown_outputs | starts every flip-flop unknown, asserts RST_N with CLK both running and stopped, and counts outputs still X or Z after reset and after release just before and just after an edge |
-| OpenROAD flow | sequencer_flow.setup_slack_ns, hold_slack_ns, route_violations | the kit's stock ORFS flow on ihp-sg13g2 at 50 MHz; worst setup and hold slack at the slow and fast corners with a 5% derate, and detailed-route violations |
+benches/sequencer_tb.sv drives the macro's real-number model (design note Real-number model), which contains this RTL unchanged, and checks the sequencer's outputs through it. `python3 benches/sequencer_bench.py` builds and runs it in Icarus, and signoff runs the same command as the bench `sequencer`, with no corner. Icarus 13 refuses the RTL's enum-valued conditional assignments, so the script first elaborates the RTL with Yosys' read_slang and compiles the Verilog that it writes. The model's parameters come from tests/cases/model_typical.params, a copy of the parameter file that the model bench wrote at tt (`signoff sim signoff/dubhe.toml model --corner tt`, 2026-12-26), since benches share no results.
+
+The stimulus runs 20000 cycles of 20 ns from seed 1. PD is held for runs of 1 to 30 edges, so requests are reversed after one or two steps as well as held through saturation. It changes 0.3 ns after an edge, as from flip-flops on CLK, and one change in ten falls mid-cycle instead. RST_N is asserted at random times in about one cycle in 150 and held for 0.1 to 40 ns, across edges as well as within a cycle. Every edge offers an access (CE high) with random WE, A and D.
+
+A reference ladder in the bench follows PD and RST_N. The bench checks the outputs 2 ns after each edge, 0.5 ns before the next, 0.1 ns after each mid-cycle PD change and 0.1 ns after each reset edge:
+
+| Check | Fails when |
+|---|---|
+| table | HDR_B, FTR, ISO or READY differs from the state table for the reference state |
+| unknown | an output is X or Z |
+| ready | READY is high outside ACTIVE, or while PD is high |
+| order | the header is on while the footer is off, ISO is low while either switch is off, or a switch changes against PD or before its predecessor: wake is footer on, header on, ISO off, and power-down the reverse |
+| one_output | an edge changes more than one output, or none while the reference ladder moves |
+| cycles | a power-down or wake is still under way after four edges, counted from the first edge that sees the request |
+| access | the model takes an access at an edge where PD is high or the macro is not active, or refuses one where it must take it |
+| data | a read returns other data than the bench's copy of the words written |
+| isolation | Q is not 0 while ISO is high |
+| coverage | no complete wake, power-down, reversal, reset, checked read, write or refused access occurred |
+
+The bench prints `failures` (the sum over the checks) and `worst_cycles` (the longest complete or unfinished sequence in edges), and the script puts only these two lines on stdout. It exits with an error if Yosys, Icarus or the simulation fails, or if either figure is missing.
+
+| Figure | Value | Limit |
+|---|---:|---:|
+| failures | 0 | 0 |
+| worst_cycles | 3 | 4 |
+| complete wakes and power-downs | 1199 and 1140 | |
+| reversals, resets | 802 and 138 | |
+| reads checked, writes, accesses refused | 2966, 3000 and 14010 | |
+
+The figures are from `signoff sim signoff/dubhe.toml sequencer` on commit 73b9b0c, 2026-12-26 (3 s). The planted fault sequencer_header_before_footer, which swaps the header and footer decodes, gives 12171 failures. tests/test_sequencer_bench.py runs the script on the project, a missing and a garbled RTL file and a missing and a garbled parameter file.
