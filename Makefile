@@ -90,22 +90,16 @@ plots: layout
 test: build/extracted/dubhe_column.spice
 	$(PYTHON) -m pytest -q model tests
 
-# the macro's own configuration last, so that its verdict ends the output
+# the column's configuration first and the macro's last, so that its verdict ends the output;
+# one after the other, each with every core, since two side by side slow func, the longest bench
 CONFIGS := $(filter-out %.limits.toml signoff/dubhe.toml,$(wildcard signoff/*.toml)) signoff/dubhe.toml
 
-# the configurations run side by side, each into its own log, printed whole when all have
-# ended; a failing one fails the check
 check: netlist layout check-generated test
 	@echo "pending rows and parts (signoff/pending):"
 	cat signoff/pending
-	mkdir -p build/check
-	for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  (signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status) & \
-	done; wait
 	status=0; for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); cat build/check/$$name.log; \
-	  [ "$$(cat build/check/$$name.status)" = 0 ] || status=1; \
+	  echo "signoff run $$config, started $$(date -u +%H:%M:%S)"; \
+	  signoff run $$config || status=1; \
 	done; exit $$status
 
 clean:

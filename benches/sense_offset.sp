@@ -22,7 +22,7 @@ xsaebuf sae saein vdd 0 sg13g2_buf_2
 
 * the whole column: every wordline low, precharge off, write drivers off, isolation open,
 * so only the sense amplifier acts on the bitlines that the sources drive
-xdut bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 0 0 sae 0 q vdd vddp 0 0 dubhe_column
+xdut bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 0 0 sae 0 vdd q vdd vddp 0 0 dubhe_column
 
 * cells held 0 for the operating point, so none starts at its metastable point
 .ic v(xdut.xcell0.q)=0 v(xdut.xcell0.qb)=1

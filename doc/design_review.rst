@@ -235,3 +235,78 @@ model against the specification. L1 to L8 are its findings.
        margin_model_floor_sigma, margin_model_low_mean and
        margin_model_low_sigma; model/test_margin_model.py for the knee and
        the ladder.
+
+Review of the bench-time decision
+---------------------------------
+
+The sign-off of the drawn column and the model could not end within CI's 120
+minutes, so the bench budget was rewritten from measurements and reviewed
+again. B1 to B5 are the reviewer's findings; B6 comes from the waveforms of a
+func run at ss that stopped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - func was budgeted at 25 minutes a corner for a sequence that is already
+       about 87 cycles, the faults were left out, and CI came to about 113
+       minutes.
+     - high
+     - KLU and ngspice's default truncation tolerance for every bench; the
+       access bench runs the model, so the model's transistor read and the
+       access row's are one simulation; every fault is aimed at a row with one
+       corner or at a sequencer command; the configurations run one after the
+       other, each with every core.
+     - doc/run_times.md, from the final CI run, with func at tt alone and its
+       rusage; CI's wall time in the same note.
+   * - B2
+     - wake at ss stopped with the flow's sequencer netlist, and func at ss had
+       never ended on it, so a binding row met before gave no value.
+     - high
+     - Mended, not listed: the write-data latches are reset by ISO_B and the
+       switch and isolation signals have drivers of their own (B6), and func
+       and wake hold the truncation error to trtol 3 in their own decks.
+     - wake and func at ss in CI; failure note Wake at ss stops with the
+       flow's sequencer netlist.
+   * - B3
+     - On 2 cores func's five runs take three waves and CI about 180 minutes.
+     - high
+     - Recorded; the rows and corners stay as locked. CI prints the core count
+       first.
+     - .ci/run's first line.
+   * - B4
+     - column_rw with lumped loads holds VDDP and VSSA up where sixteen
+       columns would pull them down, and loads read from the extracted netlist
+       alone miss the access gates on each wordline.
+     - medium
+     - The fifteen other columns are kit MIM capacitors on each shared net,
+       sized from the extracted wire plus the device capacitance of an
+       operating point at every corner; the supply stress of sixteen columns
+       is judged on the whole extracted macro by func, access and read_power.
+     - column_rw at every corner (design note Column loads); access's
+       vddp_read_droop and read_vssa_peak rows.
+   * - B5
+     - No time-out matched the budget: every func run would time out at the
+       default, and a hung run could outlast CI.
+     - medium
+     - patience 1; func's minutes 90 and every other bench about twice its
+       run under load.
+     - The [[bench]] entries of signoff/dubhe.toml and
+       signoff/dubhe_column.toml.
+   * - B6
+     - func at ss with the flow's sequencer netlist stopped where the sixteen
+       write-data latches, their reset tied to VDDP, came out of reset together
+       as the header turned on; ISO came from the flow's buf_1 port buffer.
+     - high
+     - The write driver's latch takes its reset from the column's new ISO_B
+       port, low while ISO is high (a pulled reset, not a release through
+       balance), driven from the sequencer's output on VDDC; ISO, ISO_B, HDR_B
+       and FTR come through sg13g2_buf_8, inv_2, buf_4 and buf_8 on VDDC.
+     - func and wake at ss with the flow's netlist; the column's DRC and LVS
+       with the new port.

@@ -313,7 +313,7 @@ proc draw_write_driver {} {
     rect m2 4.18 0 4.46 $height
     rect m2 2.095 1.065 3.025 1.275
     rect m2 2.04 1.50 2.44 1.90
-    rect m2 1.95 6.465 3.645 6.925
+    rect m2 1.95 6.465 2.45 6.925
     rect m2 3.30 7.345 3.50 9.80
     rect m2 2.68 10.115 3.08 10.515
     rect m2 1.96 10.58 2.36 10.985
@@ -323,6 +323,7 @@ proc draw_write_driver {} {
     # metal3: control lines across the column, d pad, supply pads
     rect m3 0 1.55 $width 1.85
     rect m3 0 10.165 $width 10.465
+    rect m3 0 6.42 $width 6.72
     rect m3 2.58 0.92 3.18 1.30
     rect m3 1.86 10.68 2.46 10.985
     rect m3 0.33 4.75 0.63 5.25
@@ -345,9 +346,9 @@ proc draw_write_driver {} {
     cut_from via2 2.78 1.07
     cut_from via1 2.14 1.60
     cut_from via2 2.14 1.60
-    # reset_b tied to the latch's own vdd finger
+    # reset_b up to the iso_b line
     cut_from via1 1.995 6.47
-    cut_from via1 3.40 6.72
+    cut_from via2 1.995 6.47
     cut_from via1 3.30 7.39
     cut_from via1 3.30 9.55
     foreach layer {via1 via2 via3} {
@@ -363,6 +364,7 @@ proc draw_write_driver {} {
     port_on VDDP 6 metal4 4.98 0 5.58 $height power
     port_on VSSA 7 metal4 1.86 0 2.46 $height ground
     port_on VSS 8 metal4 0.18 0 0.78 $height ground
+    port_on ISO_B 9 metal3 0 6.42 $width 6.72 signal
 
     cell_finish dubhe_write_driver $width $height
 }
@@ -781,12 +783,15 @@ proc draw_column {} {
     port_on SAE 23 m3 0 25.30 0.30 25.60 signal
     rect m3 0 24.07 0.30 24.37
     port_on ISO 24 m3 0 24.07 0.30 24.37 signal
+    set y [expr {$write_bottom + 6.42}]
+    rect m3 0 $y 0.30 [expr {$y + 0.30}]
+    port_on ISO_B 25 m3 0 $y 0.30 [expr {$y + 0.30}] signal
     rect m3 2.77 0 3.07 0.30
-    port_on Q 25 m3 2.77 0 3.07 0.30 signal output
-    port_on VDD 26 m4 3.30 [expr {$height - 0.6}] 3.90 $height power
-    port_on VDDP 27 m4 4.98 0 5.58 0.6 power
-    port_on VSSA 28 m4 1.86 $write_bottom 2.46 [expr {$write_bottom + 0.6}] ground
-    port_on VSS 29 m4 0.18 0 0.78 0.6 ground
+    port_on Q 26 m3 2.77 0 3.07 0.30 signal output
+    port_on VDD 27 m4 3.30 [expr {$height - 0.6}] 3.90 $height power
+    port_on VDDP 28 m4 4.98 0 5.58 0.6 power
+    port_on VSSA 29 m4 1.86 $write_bottom 2.46 [expr {$write_bottom + 0.6}] ground
+    port_on VSS 30 m4 0.18 0 0.78 0.6 ground
 
     cell_finish dubhe_column $width $height
 }

@@ -1,9 +1,11 @@
 `timescale 1ns / 1fs
 
+// two uses: with +points, the read-failure flag at each supply of the file (the floor check of
+// bench model); without, a wake, a write and a read at +vdd (the access bench's comparison)
 module model_bench_tb;
 
   localparam real PERIOD = 20.0;
-  localparam logic [3:0] ADDRESS = 4'd5;
+  localparam logic [3:0] ADDRESS = 4'd15;
   localparam logic [15:0] WORD = 16'ha5c3;
 
   real VDD, VDDC, VSS;
@@ -29,18 +31,37 @@ module model_bench_tb;
     VDDC = vdd;
     VSS = 0.0;
     CLK = 1'b0;
-    forever #(PERIOD / 2) CLK = ~CLK;
-  end
-
-  initial begin
-    if (!$value$plusargs("points=%s", points)) $fatal(1, "model_bench_tb: no +points");
-    if (!$value$plusargs("count=%d", count)) $fatal(1, "model_bench_tb: no +count");
     RST_N = 1'b0;
     PD = 1'b1;
     CE = 1'b0;
     WE = 1'b0;
     A = ADDRESS;
     D = WORD;
+    if ($value$plusargs("points=%s", points)) floor_flags();
+    else wake_and_read();
+    $finish;
+  end
+
+  // the read-failure flag at each supply around the floor, the sequencer held in reset
+  task automatic floor_flags();
+    if (!$value$plusargs("count=%d", count)) $fatal(1, "model_bench_tb: no +count");
+    file = $fopen(points, "r");
+    if (file == 0) $fatal(1, "model_bench_tb: cannot open %s", points);
+    #1;
+    for (int i = 0; i < count; i++) begin
+      found = $fscanf(file, "%f", point);
+      if (found != 1) $fatal(1, "model_bench_tb: %s holds %0d supplies, not %0d", points, i, count);
+      VDD = point;
+      VDDC = point;
+      #1;
+      $display("point %0.9f %0d", point, dut.read_fail);
+    end
+    $fclose(file);
+  endtask
+
+  always #(PERIOD / 2) if (RST_N === 1'b1) CLK = ~CLK;
+
+  task automatic wake_and_read();
     #(PERIOD / 4) RST_N = 1'b1;
 
     // asleep, then woken
@@ -70,21 +91,6 @@ module model_bench_tb;
     $display("q_read = %h", Q);
     $display("read_fail = %0d", dut.read_fail);
     $display("sense_fail = %0d", dut.sense_fail);
-    $display("i_retention_na = %0.9f", dut.i_retention * 1.0e9);
-
-    // the read-failure flag at each supply around the floor
-    file = $fopen(points, "r");
-    if (file == 0) $fatal(1, "model_bench_tb: cannot open %s", points);
-    for (int i = 0; i < count; i++) begin
-      found = $fscanf(file, "%f", point);
-      if (found != 1) $fatal(1, "model_bench_tb: %s holds %0d supplies, not %0d", points, i, count);
-      VDD = point;
-      VDDC = point;
-      #1;
-      $display("point %0.9f %0d", point, dut.read_fail);
-    end
-    $fclose(file);
-    $finish;
-  end
+  endtask
 
 endmodule

@@ -59,6 +59,10 @@ module dubhe_retain_model (
     endcase
   endfunction
 
+  // a bench that does not run a parameter's deck writes it as unmeasured; the read-failure
+  // flag's coefficients (12 to 25) must always be measured
+  localparam int LAST_UNMEASURED = 11;
+
   // 1: above zero, 0: at least zero, -1: any sign
   function automatic int parameter_sign(int index);
     if (index <= 5) return 1;
@@ -72,7 +76,11 @@ module dubhe_retain_model (
 
   real value [0:NAMES-1];
   int given_at [0:NAMES-1];
+  bit measured [0:NAMES-1];
   string parameter_file;
+
+  // what the measured parameters allow: reads, switch settling after a wake, sleep currents
+  bit access_measured, switches_measured, retention_measured, always_on_measured;
 
   // block terms, SI units
   real t_decode_wordline;  // timing and decoder: CLK 50% to WL 50%, one row driver on an extracted wordline
@@ -177,6 +185,29 @@ module dubhe_retain_model (
     return i == text.len();
   endfunction
 
+  // composed figures of unmeasured parameters: not a number, so that no reader takes them for zero
+  function automatic real not_a_number();
+    return $bitstoreal(64'h7ff8000000000000);
+  endfunction
+
+  function automatic bit all_measured(int first, int last);
+    for (int i = first; i <= last; i++)
+      if (!measured[i]) return 0;
+    return 1;
+  endfunction
+
+  function automatic string unmeasured_names(int first, int last);
+    string names;
+    names = "";
+    // an if, not a conditional operator: Icarus 13 crashed on a string-valued one
+    for (int i = first; i <= last; i++)
+      if (!measured[i]) begin
+        if (names.len() == 0) names = parameter_name(i);
+        else names = {names, ", ", parameter_name(i)};
+      end
+    return names;
+  endfunction
+
   function automatic int name_index(string text);
     for (int i = 0; i < NAMES; i++)
       if (parameter_name(i) == text) return i;
@@ -194,7 +225,10 @@ module dubhe_retain_model (
     if (file == 0)
       $fatal(1, "dubhe_retain_model: cannot open parameter file %s", parameter_file);
 
-    for (int i = 0; i < NAMES; i++) given_at[i] = 0;
+    for (int i = 0; i < NAMES; i++) begin
+      given_at[i] = 0;
+      measured[i] = 0;
+    end
     line_number = 0;
     while ($fgets(line, file)) begin
       line_number++;
@@ -220,6 +254,21 @@ module dubhe_retain_model (
       number = trimmed(body.substr(equals + 1, body.len() - 1));
       if (!is_name(name))
         $fatal(1, "dubhe_retain_model: %s line %0d: \"%s\" is not a parameter name", parameter_file, line_number, name);
+      if (number == "unmeasured") begin
+        index = name_index(name);
+        if (index < 0)
+          $fatal(1, "dubhe_retain_model: %s line %0d: unknown parameter %s", parameter_file, line_number, name);
+        if (given_at[index] != 0)
+          $fatal(1, "dubhe_retain_model: %s line %0d: %s already given on line %0d", parameter_file, line_number, name,
+                 given_at[index]);
+        if (index > LAST_UNMEASURED)
+          $fatal(1, "dubhe_retain_model: %s line %0d: %s must be measured, since the read-failure flag needs it",
+                 parameter_file, line_number, name);
+        value[index] = not_a_number();
+        measured[index] = 0;
+        given_at[index] = line_number;
+        continue;
+      end
       if (!is_number(number))
         $fatal(1, "dubhe_retain_model: %s line %0d: \"%s\" is not a number in SI units", parameter_file, line_number, number);
       index = name_index(name);
@@ -236,6 +285,7 @@ module dubhe_retain_model (
         $fatal(1, "dubhe_retain_model: %s line %0d: %s must not be negative, got %s", parameter_file, line_number,
                name, number);
       value[index] = number_value;
+      measured[index] = 1;
       given_at[index] = line_number;
     end
     $fclose(file);
@@ -276,17 +326,36 @@ module dubhe_retain_model (
   // access, wake and retention terms
 
   task automatic compose();
-    t_bitline = c_bitline * v_split / i_cell_read;
-    t_access_wordline = t_sense_enable + t_sense_output;
-    t_access_clock = t_decode_wordline + t_access_wordline;
-    i_retention = CELLS * i_cell_leak + COLUMNS * i_column_leak + i_header_off;
-    i_always_on = i_always_on_leak;
+    access_measured = all_measured(0, 5);
+    switches_measured = all_measured(6, 7);
+    retention_measured = all_measured(8, 10);
+    always_on_measured = all_measured(11, 11);
 
-    // the delay chain fires SAE whatever the bitlines have reached
-    sense_fail = t_bitline > t_sense_enable;
-    if (sense_fail)
-      $display("dubhe_retain_model: sense failure: the cell needs %0.4g ns for a %0.4g mV split, SAE fires after %0.4g ns",
-               t_bitline * SECONDS_TO_NS, v_split * 1.0e3, t_sense_enable * SECONDS_TO_NS);
+    if (access_measured) begin
+      t_bitline = c_bitline * v_split / i_cell_read;
+      t_access_wordline = t_sense_enable + t_sense_output;
+      t_access_clock = t_decode_wordline + t_access_wordline;
+      // the delay chain fires SAE whatever the bitlines have reached
+      sense_fail = t_bitline > t_sense_enable;
+      if (sense_fail)
+        $display("dubhe_retain_model: sense failure: the cell needs %0.4g ns for a %0.4g mV split, SAE fires after %0.4g ns",
+                 t_bitline * SECONDS_TO_NS, v_split * 1.0e3, t_sense_enable * SECONDS_TO_NS);
+    end else begin
+      t_bitline = not_a_number();
+      t_access_wordline = not_a_number();
+      t_access_clock = not_a_number();
+      sense_fail = 1'bx;
+      $display("dubhe_retain_model: %s marks %s unmeasured: a read stops the simulation", parameter_file,
+               unmeasured_names(0, 5));
+    end
+    if (!switches_measured)
+      $display("dubhe_retain_model: %s marks %s unmeasured: a read is timed from its edge, as if the switches had settled, and t_wake is not a number",
+               parameter_file, unmeasured_names(6, 7));
+    i_retention = retention_measured ? CELLS * i_cell_leak + COLUMNS * i_column_leak + i_header_off : not_a_number();
+    i_always_on = always_on_measured ? i_always_on_leak : not_a_number();
+    if (!retention_measured || !always_on_measured)
+      $display("dubhe_retain_model: %s marks %s unmeasured: the sleep currents that need them are not a number",
+               parameter_file, unmeasured_names(8, 11));
   endtask
 
   // read margin, after model/margin.py's predict and supply_floor
@@ -478,6 +547,7 @@ module dubhe_retain_model (
 
   function automatic realtime periphery_ready();
     realtime footer_ready, header_ready;
+    if (!switches_measured) return 0.0;
     footer_ready = footer_on_at + t_footer_on * SECONDS_TO_NS;
     header_ready = header_on_at + t_header_on * SECONDS_TO_NS;
     return (footer_ready > header_ready) ? footer_ready : header_ready;
@@ -504,6 +574,9 @@ module dubhe_retain_model (
       end else if (WE) begin
         memory[A] = D;
       end else begin
+        if (!access_measured)
+          $fatal(1, "dubhe_retain_model: a read at %0.3f ns needs %s, which %s marks unmeasured", $realtime,
+                 unmeasured_names(0, 5), parameter_file);
         read_token++;
         q_latch = 'x;
         data = (read_fail !== 1'b0 || sense_fail) ? 'x : memory[A];
@@ -518,7 +591,7 @@ module dubhe_retain_model (
     if (completion[31+BITS:BITS] == read_token) begin
       q_latch = completion[BITS-1:0];
       if (waking) begin
-        t_wake = ($realtime - pd_fall_at) / SECONDS_TO_NS;
+        t_wake = switches_measured ? ($realtime - pd_fall_at) / SECONDS_TO_NS : not_a_number();
         waking = 1'b0;
       end
     end

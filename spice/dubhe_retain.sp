@@ -10,7 +10,18 @@
 + READY
 
 * always on
-xsequencer CLK RST_N PD HDR_B FTR ISO READY VDDC VSS dubhe_sequencer
+xsequencer CLK RST_N PD HDR_S FTR_S ISO_S READY VDDC VSS dubhe_sequencer
+
+* switch and isolation drivers: the flow's port buffers are buf_1, and a slow ISO edge
+* took all sixteen sense amplifiers through their clear together (failure note Wake at ss
+* stops with the flow's sequencer netlist)
+xiso_drive ISO ISO_S VDDC VSS sg13g2_buf_8
+xheader_drive HDR_B HDR_S VDDC VSS sg13g2_buf_4
+xfooter_drive FTR FTR_S VDDC VSS sg13g2_buf_8
+* resets the write-data latches while isolated: tied to VDDP, their reset let go as the
+* header turned on and all sixteen resolved together (failure note Wake at ss stops with
+* the flow's sequencer netlist)
+xiso_b_drive ISO_B ISO_S VDDC VSS sg13g2_inv_2
 xswitch VDD VDDP VSSA VSS HDR_B FTR dubhe_power_switch
 xisolation ISO WLEN PCHR SAE WEN
 + QP15 QP14 QP13 QP12 QP11 QP10 QP9 QP8 QP7 QP6 QP5 QP4 QP3 QP2 QP1 QP0
@@ -51,6 +62,6 @@ xdata_delay0 DD0 D[0] VDDP VSS sg13g2_dlygate4sd1_1
 * array
 xarray WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0
 + PCH_B DD15 DD14 DD13 DD12 DD11 DD10 DD9 DD8 DD7 DD6 DD5 DD4 DD3 DD2 DD1 DD0
-+ WEN_I WCLK SAE_I ISO QP15 QP14 QP13 QP12 QP11 QP10 QP9 QP8 QP7 QP6 QP5 QP4 QP3 QP2 QP1 QP0
++ WEN_I WCLK SAE_I ISO ISO_B QP15 QP14 QP13 QP12 QP11 QP10 QP9 QP8 QP7 QP6 QP5 QP4 QP3 QP2 QP1 QP0
 + VDD VDDP VSSA VSS dubhe_array
 .ends dubhe_retain

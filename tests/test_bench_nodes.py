@@ -141,7 +141,7 @@ def test_every_named_node_exists(extracted, bench):
 
 def test_column_bench_names_exist(extracted):
     """column_rw and sense_offset instance the column in the deck itself, where the sign-off renames
-    xcol0.xcell3.q to xcol0.xcell3_q; the flat net must exist."""
+    xdut.xcell3.q to xdut.xcell3_q; the flat net must exist."""
     table = macro_netlist(extracted)
     nets = table["dubhe_column"]["nets"]
     for deck in ("column_rw", "sense_offset"):
@@ -202,3 +202,42 @@ def test_finger_count_sees_a_merged_pair(tmp_path):
     fingers = pair_fingers(netlist)
     assert len(fingers["xsense_inl"]) == 1
     assert fingers["xsense_inr"][0]["m"] == "4"
+
+
+CELL_STATE = re.compile(r"^\.ic v\(xdut\.xarray\.xcol(\d+)\.xcell(\d+)_(q|qb)\)=(\S+) "
+                        r"v\(xdut\.xarray\.xcol\1\.xcell\2_(q|qb)\)=(\S+)$", re.M)
+
+
+def test_far_word_is_the_row_farthest_from_the_sense_amplifier():
+    """The drawn column stacks its rows upward from the sense amplifier, so row 15 is the far word."""
+    script = (ROOT / "layout" / "dubhe_column.tcl").read_text()
+    assert re.search(r"place dubhe_sense_amp 0 0 n xsense", script)
+    assert re.search(r"place dubhe_bitcell 0 \[expr \{\$cells_bottom \+ \$row \* \$pitch\}\] \$orient xcell\$row", script)
+    assert re.search(r"set cells_bottom \[expr \{\$write_top \+", script)
+
+
+def test_access_reads_a_one_and_then_a_zero_at_the_far_word():
+    s = stimulus.access_bench()
+    far = stimulus.WORDS - 1
+    assert [(address, expect) for _, address, expect in s.reads] == [(far, 0xFFFF), (far, 0x0000)]
+    assert s.marks["read_one"] < s.marks["write_zero"] < s.marks["read_zero"]
+    deck = (ROOT / "benches" / "access.sp").read_text()
+    assert re.findall(r"meas tran wl_(\w+) when v\(xdut\.wl(\d+)\)", deck) == [("one", str(far)), ("zero", str(far))]
+    # every column holds a 1 in the far word and a 0 in every other word
+    states = {}
+    for column, row, first, first_level, second, second_level in CELL_STATE.findall(deck):
+        levels = {first: float(first_level), second: float(second_level)}
+        states[int(column), int(row)] = int(levels["q"] > levels["qb"])
+    assert len(states) == stimulus.WORDS * stimulus.BITS
+    assert all(bit == (row == far) for (_, row), bit in states.items())
+
+
+def test_access_inputs_change_after_the_edge():
+    """R1: every input of the access deck changes 0.3 ns after a rising edge of CLK (RST_N's release, before
+    the first edge, is the one change with no edge before it)."""
+    s = stimulus.access_bench()
+    for pin, history in s.levels.items():
+        for when, _ in history[1:]:
+            if pin == "rst_n" and when < s.edges[0]:
+                continue
+            assert any(abs(when - (edge + stimulus.LAUNCH)) < 1e-15 for edge in s.edges), (pin, when)

@@ -12,12 +12,14 @@ C {ipin.sym} -400 -120 0 0 {name=p5 lab=CLK}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=VDDP}
 C {iopin.sym} -400 -80 0 0 {name=p7 lab=VSSA}
 C {iopin.sym} -400 -60 0 0 {name=p8 lab=VSS}
+C {ipin.sym} -400 -40 0 0 {name=p9 lab=ISO_B}
 C {sg13g2_stdcells/sg13g2_dllrq_1.sym} -200 40 0 0 {name=xlatch VDD=VDDP VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} -290 40 0 0 {name=l1 lab=D}
 C {lab_pin.sym} -290 20 0 0 {name=l2 lab=CLK}
-C {lab_pin.sym} -290 60 0 0 {name=l3 lab=VDDP}
+C {lab_pin.sym} -290 60 0 0 {name=l3 lab=ISO_B}
 C {lab_pin.sym} -110 20 0 0 {name=l4 lab=DL}
-T {data latch, transparent while CLK is low, closed at the rising edge} -300 80 0 0 0.2 0.2 {}
+T {data latch, transparent while CLK is low, closed at the rising edge; reset while ISO_B is low,
+so it wakes with VDDP at 0 rather than from its balance point} -300 80 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -200 160 0 0 {name=xinv VDD=VDDP VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} -240 160 0 0 {name=l5 lab=DL}
 C {lab_pin.sym} -160 160 0 0 {name=l6 lab=DLB}

@@ -379,17 +379,15 @@ def plot_sleep(roots, corner, out, temp=None):
 def plot_access(roots, corner, out, temp=None):
     run = one_run(roots, "access", corner, temp)
     wave = read_waveforms(run.folder / "access_waveforms.txt",
-                          ["time", "v(clk)", "v(xdut.wl5)", "v(xdut.wl10)", "v(xdut.sae_i)",
+                          ["time", "v(clk)", "v(xdut.wl15)", "v(xdut.sae_i)",
                            "v(xdut.xarray.bl0)", "v(xdut.xarray.blb0)", "v(q0)"])
     time = wave["time"]
     vdd = wave["v(clk)"].max()
-    # the two reads that are measured, word 5 (all ones) and then word 10 (all zeros), come after
-    # both words are written and word 10 is read once, so they are the last accesses of word 5 and 10
-    wl_one = crossings(time, wave["v(xdut.wl5)"], vdd / 2, falling=False)
-    if wl_one.size == 0:
-        raise PlotError(f"WL5 never rises in {run.folder}")
-    wl_one = wl_one[-1]
-    wl_zero = crossing(time, wave["v(xdut.wl10)"], vdd / 2, falling=False, after=wl_one)
+    # word 15, the far row, is read holding ones, written with zeros and read again: three pulses
+    pulses = crossings(time, wave["v(xdut.wl15)"], vdd / 2, falling=False)
+    if pulses.size != 3:
+        raise PlotError(f"WL15 rises {pulses.size} times in {run.folder}, not 3")
+    wl_one, wl_zero = pulses[0], pulses[2]
     rises = crossings(time, wave["v(clk)"], vdd / 2, falling=False)
     if not np.any(rises < wl_one):
         raise PlotError(f"no CLK edge before the first wordline in {run.folder}")
@@ -398,8 +396,7 @@ def plot_access(roots, corner, out, temp=None):
     t = (time[window] - edge) * 1e9
     figure, axes = plt.subplots(3, 1, figsize=(6.4, 5.6), sharex=True)
     axes[0].plot(t, wave["v(clk)"][window], label="CLK")
-    axes[0].plot(t, wave["v(xdut.wl5)"][window], label="WL5")
-    axes[0].plot(t, wave["v(xdut.wl10)"][window], label="WL10")
+    axes[0].plot(t, wave["v(xdut.wl15)"][window], label="WL15")
     axes[0].plot(t, wave["v(xdut.sae_i)"][window], label="SAE")
     axes[1].plot(t, wave["v(xdut.xarray.bl0)"][window], label="BL0")
     axes[1].plot(t, wave["v(xdut.xarray.blb0)"][window], label="BLB0")
@@ -409,7 +406,7 @@ def plot_access(roots, corner, out, temp=None):
         axis.legend(loc="center right", fontsize=7)
         axis.grid(alpha=0.3)
     axes[2].set_xlabel("time from the first read's CLK edge (ns)")
-    axes[0].set_title(f"Read of word 5 (ones) and word 10 (zeros), {run.label()}\n"
+    axes[0].set_title(f"Word 15 read (ones), written with zeros and read again, {run.label()}\n"
                       f"access, wordline to the last Q bit: {run.figure('t_access_ns'):.3f} ns", fontsize=10)
     save(figure, out)
     return run

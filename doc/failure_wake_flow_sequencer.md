@@ -2,24 +2,42 @@
 
 ## Failure
 
-Once the macro simulated the sequencer netlist written from the OpenROAD flow's final netlist (18 cells: port buffers and a clock tree of three sg13g2_buf_4 added to the logic), wake at ss (1.08 V, 0 C) stopped with "timestep too small, trouble with node xdrive_clk.net1" at 100000382.84 ns, 2.84 ns after the rising edge of the third read after the wake. The run printed no wake time and no read-back. The sequencer itself behaved as before: READY rose 321 ns after the hold began, against 322.5 ns with the Yosys netlist, and the first two reads returned their words. The wake crossing at 1.08 V and 70 C ran to the end with the flow's netlist (83.26 ns, 64 bits).
-
-## Runs
-
-| Deck | Sequencer netlist | Change | Result |
-|---|---|---|---|
-| wake at ss, `signoff sim` | flow | none | stopped at 100000382.84 ns, twice |
-| the same deck rerun by hand | flow | breakpoints 1 us, 300, 100, 30, 10, 3 and 1 ns before the clock restarts after the hold | stopped at the same time point |
-| the same deck rerun by hand | flow | reltol 1e-4 | stopped at 1 ps, trouble with a node of the timing block's CE latch |
-| the same deck rerun by hand | flow | trtol 1 in place of 3 | stopped at 303.4 ns, before the hold, trouble with node xdrive_clk.net1 |
-| the same deck rerun by hand | Yosys, from fc91c70 | none | 83.19 ns, 64 bits |
-
-Runs of 2026-12-26: `signoff sim signoff/dubhe.toml wake --corner ss` on the benches as committed from 217c819 on, where the flow's netlist came in, and the deck it wrote rerun by hand with ngspice in copies of its folder.
+Once the macro simulated the sequencer netlist written from the OpenROAD flow's final netlist (18 cells: port buffers and a clock tree of three sg13g2_buf_4 added to the logic), wake at ss (1.08 V, 0 C) stopped with "timestep too small, trouble with node xdrive_clk.net1" at 100000382.84 ns, 2.84 ns after the rising edge of the third read after the wake, and func at ss never ended. The wake crossing at 1.08 V and 70 C ran to the end with the flow's netlist (83.26 ns, 64 bits).
 
 ## Cause
 
-Not found. The stop is deterministic and falls inside a read, far from the sequencer's steps, and the node named is the bench's clock driver. Tighter tolerances move the stop but do not remove it, and trtol 1 stops at the same node before the hold. The only change to the circuit is the sequencer's netlist, which now loads CLK with one sg13g2_buf_4 in place of two flip-flop clock pins and drives its outputs through sg13g2_buf_1.
+Two causes, one in the circuit and one in the simulation.
+
+The sixteen write-data latches (sg13g2_dllrq_1 in the write driver) had their reset tied to VDDP. When the header turned on, VDDP rose through the latches' threshold with every latch node near mid-supply, so all sixteen came out of reset together from their balance point (net116 of the latch, the reset pull-down's drain, fell from 0.25 to 0.07 V in one step at 103.2 ns). With the Yosys netlist the steps of a time-step grid happened to land over that point; the flow's netlist moves each sequencer step later, past the grid.
+
+With the latches reset properly, the runs still stopped, later and at places that moved with the options: in the write cycles, about 1.8 ns after CLK falls, where the write clock opens all sixteen latches and they take the new data together, and at the restart of the clock after the hold. ngspice names the first node in its own order that fails the convergence test, so xdrive_clk.net1, a node held within microvolts of 0 V, is named in every stop and is not the cause. ngspice's default truncation-error tolerance (trtol 7) lets the step grow to about 0.1 ns into these edges; trtol 3 carries func and wake through them.
 
 ## Fix
 
-None yet. wake_time, settled_before_wake and wake_readback at ss stand in signoff/pending with this note as their reason. The macro keeps the flow's netlist, since that is the sequencer as it will be built.
+- The write driver's latch takes its reset from a new column port, ISO_B, low while ISO is high. The reset is pulled while VDDP is off and released only when ISO falls, two cycles after the header has turned on, so no latch on VDDP starts from balance. ISO_B comes from an sg13g2_inv_2 on VDDC driven by the sequencer's ISO output, and the column's layout carries it on a Metal3 line across the write driver (DRC and LVS clean).
+- ISO, HDR_B and FTR come through sg13g2_buf_8, sg13g2_buf_4 and sg13g2_buf_8 on VDDC instead of the flow's sg13g2_buf_1 port buffers, which rose in 0.9 ns at ss into the whole array's clamps and isolation.
+- func and wake set trtol 3 in their own decks (benches/stimulus.py, TIGHT_STEPS); every other bench keeps the sign-off's options.
+
+## Runs
+
+Every run at ss, 1.08 V and 0 C, on the extracted column, with the sign-off's options `klu method=gear itl4=100` unless the change says otherwise. The first four rows are of 2026-12-26 before this fix (commit 217c819 on); the rest are of 2026-12-26 on the working tree of commit 7dfac6e, each deck written by `signoff sim signoff/dubhe.toml BENCH --corner ss` and rerun by hand with ngspice in a copy of its folder with one change, beside four to ten other simulations.
+
+| Deck | Change | Result |
+|---|---|---|
+| wake | none, trtol 3 without KLU | stopped at 100000382.84 ns, twice |
+| wake | breakpoints 1 us, 300, 100, 30, 10, 3 and 1 ns before the clock restarts | stopped at the same time point |
+| wake | reltol 1e-4 | stopped at 1 ps |
+| wake | trtol 1 | stopped at 303.4 ns |
+| func | write-data latches held transparent by ISO, drivers on ISO, HDR_B and FTR | stopped at 191.84 ns; without the grid at 103.24 ns, where the latches come out of reset |
+| func, without the grid | as above, with D gated low by ISO and delayed on VDDC | stopped at 103.24 ns: the reset tied to VDDP still releases there |
+| func, without the grid | latches reset by ISO_B (the fix) | passed 103 ns, stopped at 231.86 ns, where the write clock opens the latches |
+| func | the fix, with the grid | stopped at 0.100001 s, at the clock's restart after the hold |
+| wake | the fix, with the grid | stopped at 0.1 s |
+| func, to 700 ns, without the grid | the fix, without KLU | stopped at 211.88 ns |
+| func, to 700 ns, without the grid | the fix, rshunt 1e12 | stopped at 211.88 ns |
+| func, without the grid | the fix, reltol 1e-4 | stopped at 1 ps |
+| func, without the grid | the fix, trtol 1 | no stop in its first 21 minutes; stopped by hand, unfinished, once wake had stopped with trtol 1 |
+| func, to 700 ns, without the grid | the fix, chgtol 1e-16 | no stop in its first 14 minutes; stopped by hand, unfinished |
+| wake | the fix, trtol 1 | stopped at 305.0 ns |
+| func, to 700 ns, without the grid | the fix, trtol 3 | ran to 700 ns, through the write cycles and the first power-down |
+| wake, without the grid | the fix, trtol 3 | 83.23 ns, 64 bits, settled, 617 s |

@@ -25,6 +25,7 @@ The internal signals that benches read are listed in the table below. Times are 
 | margin_mean, margin_sigma, margin_m4s | read margin of the per-cell minimum at the present supply, in volts |
 | read_fail, sense_fail | read-failure flags |
 | access_taken | an access was taken at the last rising edge |
+| access_measured, switches_measured, retention_measured, always_on_measured | 1 where the parameter file gives numbers for the read, the switches' settling, the VDD sleep current and the VDDC sleep current (see Parameter file) |
 
 ## Operation
 
@@ -69,28 +70,41 @@ read_fail is set where the supply is below the end of equation 8's range, max(vt
 
 The file is given by the plusarg `+params=FILE`. Each line is `name = number` in SI units, a `#` starts a comment, and blank lines are skipped. A number is a decimal with an optional exponent (`1.5e-9`, `-0.375`); units and expressions are refused. Every name must be given exactly once.
 
-| Name | Unit | Meaning | Model bench deck |
+| Name | Unit | Meaning | Measured by |
 |---|---|---|---|
-| t_decode_wordline | s | CLK 50 % to WL 50 % | decode_wordline |
-| t_sense_enable | s | WL 50 % to SAE 50 % | decode_wordline |
-| t_sense_output | s | SAE 50 % to Q 50 % at the pin | sense_output |
-| c_bitline | F | one bitline with its 16 cells | the extracted column's capacitors |
-| i_cell_read | A | bitline current of a cell being read, WL and BL at VDD | cell_read |
-| v_split | V | bitline split that the sense amplifier needs, five offset sigmas | sense_offset_sensitivity |
-| t_footer_on | s | CLK to VSSA below 20 mV from the sleep clamp voltage | sleep_wake |
-| t_header_on | s | CLK to VDDP within 5 % of VDD | sleep_wake |
-| i_cell_leak | A | VDD current of one cell at the settled sleep VSSA | cell_leak |
-| i_column_leak | A | VDD current of one column's bitline paths (precharge, sense-amplifier inputs, write driver) in sleep | sleep_wake and cell_leak |
-| i_header_off | A | header off current with VDDP at 0 | sleep_wake |
-| i_always_on_leak | A | VDDC current of the sequencer, isolation gates and wordline clamps in sleep | sleep_wake |
-| margin_k | | k of equation 8 | margin_bench.characterise |
-| margin_a1 to margin_a5 | | a1 to a4 of equation 10, a5 for VSSA | margin_bench.characterise |
-| vth_p, vth_n, vth_ax | V | threshold magnitudes of pull-up, pull-down and access | margin_bench.characterise |
-| sigma_p, sigma_n, sigma_ax | V | threshold mismatch sigmas, from the kit's A_VT | margin_bench.characterise |
-| body_n | | pull-down threshold rise per volt of source bias | margin_bench.characterise |
-| vssa_read | V | VSSA peak during a read of a whole word | sense_output |
+| t_decode_wordline | s | CLK 50 % to WL 50 % | access: decode_wordline |
+| t_sense_enable | s | WL 50 % to SAE 50 % | access: decode_wordline |
+| t_sense_output | s | SAE 50 % to Q 50 % at the pin | access: sense_output |
+| c_bitline | F | one bitline with its 16 cells | access: the extracted column's capacitors |
+| i_cell_read | A | bitline current of a cell being read, WL and BL at VDD | access: cell_read |
+| v_split | V | bitline split that the sense amplifier needs, five offset sigmas | access: sense_offset_sensitivity |
+| t_footer_on | s | CLK to VSSA below 20 mV from the sleep clamp voltage | not measured in CI (see Sleep parameters) |
+| t_header_on | s | CLK to VDDP within 5 % of VDD | not measured in CI |
+| i_cell_leak | A | VDD current of one cell at the settled sleep VSSA | not measured in CI |
+| i_column_leak | A | VDD current of one column's bitline paths (precharge, sense-amplifier inputs, write driver) in sleep | not measured in CI |
+| i_header_off | A | header off current with VDDP at 0 | not measured in CI |
+| i_always_on_leak | A | VDDC current of the sequencer, isolation gates and wordline clamps in sleep | not measured in CI |
+| margin_k | | k of equation 8 | access and model: margin_bench.characterise |
+| margin_a1 to margin_a5 | | a1 to a4 of equation 10, a5 for VSSA | access and model: margin_bench.characterise |
+| vth_p, vth_n, vth_ax | V | threshold magnitudes of pull-up, pull-down and access | access and model: margin_bench.characterise |
+| sigma_p, sigma_n, sigma_ax | V | threshold mismatch sigmas, from the kit's A_VT | access and model: margin_bench.characterise |
+| body_n | | pull-down threshold rise per volt of source bias | access and model: margin_bench.characterise |
+| vssa_read | V | VSSA peak during a read of a whole word | access: sense_output; model: the 25 mV bound of row read_vssa_peak |
 
-The times, c_bitline, i_cell_read, v_split, margin_k and the thresholds and sigmas must be above zero, the leakage currents and vssa_read at least zero. Anything else in the file stops the simulation with `$fatal` and a message that names the file:
+The times, c_bitline, i_cell_read, v_split, margin_k and the thresholds and sigmas must be above zero, the leakage currents and vssa_read at least zero.
+
+A bench that does not run a parameter's deck writes the word `unmeasured` in place of its number, for the first twelve names only. The model then composes nothing from it, and says so once at time 0:
+
+| Unmeasured | What the model does |
+|---|---|
+| any of t_decode_wordline to v_split | t_bitline, t_access_wordline and t_access_clock are not a number, sense_fail is unknown, and a read stops the simulation with `$fatal`; writes and the read-failure flag still work |
+| t_footer_on or t_header_on | a read is timed from its edge, as if the switches had settled, and t_wake is not a number |
+| i_cell_leak, i_column_leak or i_header_off | i_retention is not a number |
+| i_always_on_leak | i_always_on is not a number |
+
+A composed figure that is not a number prints as `nan`, so no reader can take it for zero. The read-failure flag's coefficients (margin_k to vssa_read) must always be numbers.
+
+Anything else in the file stops the simulation with `$fatal` and a message that names the file:
 
 | Fault | Message |
 |---|---|
@@ -101,67 +115,109 @@ The times, c_bitline, i_cell_read, v_split, margin_k and the thresholds and sigm
 | unknown name | FILE line N: unknown parameter NAME |
 | name given twice | FILE line N: NAME already given on line M |
 | value out of range | FILE line N: NAME must be above zero, or must not be negative |
+| a flag coefficient unmeasured | FILE line N: NAME must be measured, since the read-failure flag needs it |
 | name missing | FILE has no line for NAME |
+| a read with an access parameter unmeasured | a read at T ns needs NAMES, which FILE marks unmeasured |
 
-## Model bench
+## Benches
 
-The command bench `model` (model/model_bench.py, a [[bench]] of signoff/dubhe.toml) measures the parameters at one corner from block decks of the project's own netlists, writes them to model.params in its run folder, runs the model in Icarus, and simulates the transistors' access time. signoff runs it once per corner and supplies the corner's header and a netlist of the cells named in the bench's `cell`: the leaves, the sequencer's netlist, the extracted column, and the kit cells that the decks and hand-written levels instance. The hand-written levels (array, decoder, isolation and top) are read from spice/ and written to levels.spice without spice/dubhe_column.sp, since the extracted column stands in its place. A failed deck, a missing figure or a model run that stops makes the bench exit with a message and no figures.
+Two command benches of signoff/dubhe.toml run the model at every corner. Each writes its parameter file, model.params, into its run folder; signoff runs each once per corner and supplies the corner's header (with the [spice] options, `klu method=gear itl4=100`, and any `.param` of a row's `at` conditions) and a netlist of the cells in the bench's `cell`. Benches share no results, so each measures what it uses itself.
 
-Each deck runs its block with its next stage as the load, and drives it with PWL sources of 100 ps edges through kit buffers, as the whole-macro benches do. The two read decks start from initial conditions, with every cell's state and the bitlines precharged. sleep_wake and the bitcell decks start from an operating point.
+| Bench | Command | Simulates | Figures for rows |
+|---|---|---|---|
+| access | python3 model/access_bench.py | benches/access.sp on the whole macro, the block decks below, the model's read in Icarus | t_access_ns (read_access, access_crossing_hot_low), split_mv (sense_split), vssa_read_mv (read_vssa_peak), vddp_droop_pct (vddp_read_droop), model_error_pct (model_access) |
+| model | python3 model/model_bench.py | the bitcell's margin fit, the model's read-failure flag in Icarus | floor_misses (model_floor) |
+
+### Access bench
+
+model/access_bench.py runs, in order, the block decks of the model's read, the model in Icarus, and benches/access.sp, each in its run folder with the corner's header and netlist, and prints the access deck's figures with the model's error against them. The hand-written levels (array, decoder, isolation and top) are read from spice/ and written to levels.spice without spice/dubhe_column.sp, since the extracted column stands in its place. Its `cell` lists the leaves, the sequencer's netlist, the extracted column, and the kit cells that the decks and the hand-written levels instance directly. A failed deck, a missing figure, a failed measure or a model run that stops makes the bench exit with a message and no figures.
 
 | Deck | Circuit and stimulus | Measures, and the parameters they give |
 |---|---|---|
-| decode_wordline | clock buffer, timing block, isolation gates and decoder, with the 16 extracted columns, the power switch (header and footer on) and the Q pin loads; reads of word 5 and word 10 at 20 ns and 40 ns | clock_to_wordline: CLK pin 50 % to WL 50 % (t_decode_wordline); wordline_to_sense: WL 50 % to SAE 50 % (t_sense_enable); the slower of the two reads each |
-| sense_output | the same array read through the decoder and isolation gates, whose inputs (AL, WLEN, PCHR, SAE) come from kit buffers. SAE's source leads WLEN's as the timing block's outputs did in decode_wordline, and the deck runs again if SAE lands more than 20 ps from t_sense_enable after WL | sense_to_output: SAE 50 % to the last of the 16 Q pins at 50 %, the slower read (t_sense_output); vssa_read_peak: VSSA's peak during both reads (vssa_read) |
 | cell_read | one bitcell, WL high from a kit buffer, BL and BLB held at VDD, q at 0, operating point | read_current: the current out of BL (i_cell_read) |
-| sleep_wake | sequencer, power switch, timing block, isolation gates, decoder and array, the array and the header each on a VDD source of its own. RST_N is held low for the first 10 ns, so the sequencer is in state 0, then PD falls: the footer turns on at the next edge and the header at the one after | array_current, header_current and always_on_current: the array's VDD, the header's VDD and VDDC, averaged over 5 ns to 10 ns (i_header_off, i_always_on_leak); vssa_sleep; clock_to_footer_settled: CLK 50 % to VSSA below 20 mV (t_footer_on); clock_to_header_settled: CLK 50 % to VDDP at 95 % of VDD (t_header_on) |
-| cell_leak | one bitcell holding its data, VSSA at sleep_wake's vssa_sleep, BL and BLB at VDD, WL low from a kit buffer, operating point | cell_leakage: the VDD current (i_cell_leak) |
-| sense_offset_sensitivity | one extracted column with its bitlines on DC sources and SAE through a kit buffer; a binary search of 12 runs for the split at which the latch's decision changes, first as drawn, then with each pair's device on the BL side (input, latch NMOS, latch PMOS) shifted by its role's threshold sigma on delvto | offset_drawn and the three shifted offsets; v_split = abs(offset_drawn) + 5 sqrt(sum of 2 (offset_role - offset_drawn)^2) |
+| sense_offset_sensitivity | one extracted column with its bitlines on DC sources and SAE through a kit buffer; a binary search of 11 runs within 100 mV for the split at which the latch's decision changes, as drawn, then 8 runs within 10 mV of the drawn offset with each pair's device on the BL side (input, latch NMOS, latch PMOS) shifted by its role's threshold sigma on delvto; each run is 2 ns at 5 ps steps (with 20 ps steps the decisions near balance moved by more than 0.1 mV) | offset_drawn and the three shifted offsets, each to 0.1 mV; v_split = abs(offset_drawn) + 5 sqrt(sum of 2 (offset_role - offset_drawn)^2). A latch still undecided after 2 ns (outputs less than half the supply apart) decides by its sign; the bench fails if an input more than 0.5 mV from the offset found left it undecided. At ss a split 0.04 mV from balance left it 64 mV apart |
+| thresholds, fit, ladder | margin_bench.characterise at the corner's supply | margin_k to body_n |
+| decode_wordline | clock buffer, timing block, isolation gates, write-data gate and decoder, with the 16 extracted columns, the power switch (header and footer on) and the Q pin loads; reads of word 15 (ones) and word 14 (zeros) at 20 ns and 40 ns | clock_to_wordline: CLK pin 50 % to WL 50 % (t_decode_wordline); wordline_to_sense: WL 50 % to SAE 50 % (t_sense_enable); the slower of the two reads each |
+| sense_output | the same array read through the decoder and isolation gates, whose inputs (AL, WLEN, PCHR, SAE) come from kit buffers. SAE's source leads WLEN's as the timing block's outputs did in decode_wordline, and the deck runs again if SAE lands more than 20 ps from t_sense_enable after WL | sense_to_output: SAE 50 % to the last of the 16 Q pins at 50 %, the slower read (t_sense_output); vssa_read_peak: VSSA's peak during both reads (vssa_read) |
+| access | benches/access.sp less its title, its include of the top level and any `.param` that the header sets | the access deck's figures (below) |
 
-c_bitline is the sum of the extracted column's capacitors on BL, or on BLB where that is larger. i_column_leak is array_current less 256 times i_cell_leak, over 16. The read-margin coefficients, thresholds, sigmas and body slope come from `characterise()` of model/margin_bench.py at the corner's supply.
+c_bitline is the sum of the extracted column's capacitors on BL, or on BLB where that is larger. The two read decks start from initial conditions, with every cell's state and the bitlines precharged, and carry breakpoints every 0.1 ns for their first 5 ns, without which ngspice once stopped with too small a time step on VDDP 2 ns into a read deck. The Q pin loads of the block decks scale with load_scale as the access deck's do. The decks follow the hand-written levels: the array and the column are instanced by port name from their .subckt lines, and the kit gates that make the array's write-data clock, ISO and ISO_B are copied from dubhe_retain (in the working tree of 2026-12-26 an sg13g2_or2_2 on CLK and WEN_I, and an sg13g2_buf_8 and an sg13g2_inv_2 on the sequencer's ISO_S, which the decks drive in its place).
 
-The sleep deck holds the high node of every cell at VDD while its operating point is found, and releases them at time 0. Without held nodes the operating point put every cell at its metastable point (q and qb both at 1.03 V at tt), and VSSA at 780 mV. VSSA does not move after the release, on its large capacitance, and the deck fails if it moves by more than 1 mV or a cell holds less than half its supply. Started from initial conditions instead, VSSA jumped to 0.87 V at time 0. The transient decks carry breakpoints every 0.1 ns for their first 5 ns and every 50 ps for 4 ns after each sequencer step, without which ngspice stopped with too small a time step on VDDP and HDR_B.
-
-The model's testbench (model/model_bench_tb.sv) releases RST_N with PD high, lets PD fall, waits four cycles after READY, writes a5c3 into word 5 and reads it back at the corner's supply. The model's access time is the read's CLK to Q less t_decode_wordline, and it must equal the model's own t_access_wordline, so a read delayed by the switches fails the bench. The transistors' access time is t_access_ns of benches/access.sp, run in the bench's folder with the corner's header, netlist and levels.spice.
-
-The floor check takes `supply_floor` of margin.py with the fitted coefficients and vssa_read, and sets VDD in the testbench to ten supplies: 1, 2, 5, 10 and 100 mV on each side of the floor. At each it compares the model's read_fail with margin.py's verdict, which is a failure below the floor where the floor is the end of equation 8's range, and otherwise where `predict` gives mean minus 4 sigma at or below zero or refuses the supply for want of overdrive.
+The model's testbench (model/model_bench_tb.sv) releases RST_N with PD high, lets PD fall, waits four cycles after READY, writes a5c3 into word 15 and reads it back at the corner's supply. The model's access time is the read's CLK to Q less t_decode_wordline, and it must equal the model's own t_access_wordline. The sleep parameters are written as unmeasured (see Sleep parameters), so the read is timed from its edge; the four idle cycles stand for the switches' settling, as they did when the switches' times were measured.
 
 | Figure | Content |
 |---|---|
-| access_error_pct | abs(model_access_ns - transistor_access_ns) / transistor_access_ns x 100 (row model_access, at most 15 %) |
-| model_access_ns, transistor_access_ns | the model's and the transistors' read access from WL 50 % |
+| t_access_ns | access deck: WL 50 % to the last Q of 16 at 50 %, the slower of the two reads |
+| split_mv | access deck: the smallest BL - BLB of the 16 columns at SAE 50 %, the smaller of the two reads |
+| wl_to_sae_ns | access deck: WL 50 % to SAE 50 %, the slower read |
+| vssa_read_mv | access deck: VSSA's peak over each read's cycle, the higher of the two |
+| vddp_min_mv, vddp_droop_pct | access deck: VDDP's lowest point over each read's cycle, the lower of the two, and its drop below VDD as a share of VDD |
+| model_error_pct | abs(model_access_ns - t_access_ns) / t_access_ns x 100 (row model_access, at most 15 %) |
+| model_access_ns | the model's read access from WL |
+| t_decode_wordline_ns to v_split_mv, model_vssa_read_mv | each block parameter, in the unit of its name |
+| sense_split_mv, sense_offset_sigma_mv, sense_offset_drawn_mv, sense_offset_undecided | the split at SAE in sense_output, the sense amplifier's offset sigma and drawn offset, and the searches' runs that left the latch undecided |
+| transistor_deck_s, run_s | the access deck's run time and the bench's |
+
+### Access deck
+
+benches/access.sp, typed out by benches/stimulus.py (access_bench and write_access), is the shortest deck that reads a 1 and then a 0 at the far word in all 16 columns. The far word is row 15: the drawn column stacks its rows upward from the sense amplifier (layout/dubhe_column.tcl), so row 15 is the cell farthest from it along the bitlines. Every cell starts from `.ic`, the far word holding ones and every other word zeros, so the other 15 cells of each column leak against the read of the 1, and no write is needed before it.
+
+| Edge (ns) | Cycle |
+|---|---|
+| before 40 | RST_N rises at 20.3 ns, with the sequencer in state 0 since time 0 |
+| 40, 60, 80 | the sequencer climbs to state 3: footer on, header on, ISO off and READY |
+| 100 | read of word 15: ffff |
+| 120 | write of 0000 into word 15 |
+| 140 | read of word 15: 0000 |
+| 160 | end |
+
+Every input changes 0.3 ns after a rising edge (design review R1). The deck writes access_waveforms.txt (CLK, WL15, SAE, BL0, BLB0 and Q0) for the datasheet's access plot. It replaces a deck of 280 ns that wrote words 5 and 10 and read them three times.
+
+### Floor check
+
+model/model_bench.py fits the read-margin model with margin_bench.characterise at the corner, writes a parameter file with the fit, vssa_read at the 25 mV bound that margin_model and read_margin use (SIGNOFF_VSSA where a row sets it), and every other name unmeasured, and runs the model's testbench with `+points`: RST_N stays low, no access is made, and VDD is set in turn to ten supplies, 1, 2, 5, 10 and 100 mV on each side of `supply_floor` of margin.py. At each it compares the model's read_fail with margin.py's verdict, which is a failure below the floor where the floor is the end of equation 8's range, and otherwise where `predict` gives mean minus 4 sigma at or below zero or refuses the supply for want of overdrive. It simulates no array, so its floor is the one that margin_model prints.
+
+| Figure | Content |
+|---|---|
 | floor_misses | supplies where the model's read_fail and margin.py disagree (row model_floor, 0) |
 | floor_mv, floor_at_model_limit, floor_points | the floor, 1 where it is the end of equation 8's range, and the number of supplies |
-| t_decode_wordline_ns to vssa_read_mv | each block parameter, in the unit of its name |
-| model_retention_na | the model's retention current from these parameters |
-| sense_split_mv, vssa_sleep_mv, vddp_sleep_mv, sense_offset_sigma_mv, sense_offset_drawn_mv | the split at SAE in sense_output, the settled sleep supplies, and the sense amplifier's offset sigma and drawn offset |
+| vssa_read_mv | the VSSA that the floor is taken at |
+| run_s | the bench's run time |
 
-### Results at tt
+### Sleep parameters
 
-`signoff sim signoff/dubhe.toml model --corner tt` on commit c828120, 2026-12-26, on the extracted column. The command ran for 17.5 minutes on one thread, 7.5 of them in the access deck and 4.8 in sleep_wake. The other four corners have not been run.
+No bench in CI measures the six sleep parameters. The whole-macro sleep and wake deck that did (about 285 s at tt, design note Bench run times) fed only the model's wake time and retention current, which no row reads, so it was left out with the bitcell leakage deck that depended on it. The wake and retention rows are judged on the transistors by the wake and retention benches. The last measured values, at tt, are those in tests/cases/model_typical.params, written by the model bench before this split (`signoff sim signoff/dubhe.toml model --corner tt`, 2026-12-26); the sequencer bench reads that file. model/model_bench.py of commit 7dfac6e holds that bench with its two decks (sleep_wake_deck and cell_leak_deck), for a run outside CI.
 
-| Figure | tt |
-|---|---:|
-| access_error_pct | 0.47 % |
-| model_access_ns | 1.375 ns |
-| transistor_access_ns | 1.369 ns |
-| floor_misses | 0 of 10 |
-| floor_mv | 490.0 mV, the end of equation 8's range |
-| t_decode_wordline | 0.743 ns |
-| t_sense_enable | 0.753 ns |
-| t_sense_output | 0.622 ns |
-| c_bitline | 9.14 fF |
-| i_cell_read | 53.8 uA |
-| v_split | 26.1 mV (offset sigma 4.65 mV, drawn offset -2.81 mV) |
-| t_footer_on | 0.563 ns |
-| t_header_on | 8.84 ns |
-| i_cell_leak | 3.28 pA |
-| i_column_leak | 30.2 pA |
-| i_header_off | 0.269 nA |
-| i_always_on_leak | 5.51 nA |
-| vssa_read | 12.4 mV |
-| VSSA in sleep | 371.0 mV |
-| model's retention current | 1.59 nA |
+### Results
+
+`signoff sim signoff/dubhe.toml access --corner tt -j 1 --out /work/runs/access_tt` and `signoff sim signoff/dubhe.toml access --corner ss -j 1 --out /work/runs/access_ss`, working tree of 2026-12-26, on the extracted column. With `--corner`, each also ran the conditions of row access_crossing_hot_low (1.08 V, 70 C, output loads 0.7) at its corner. The other corners have not been run.
+
+| Figure | tt | tt, 1.08 V, 70 C, loads 0.7 | ss | ss, 1.08 V, 70 C, loads 0.7 |
+|---|---:|---:|---:|---:|
+| t_access_ns | 1.3533 | 1.7542 | 2.0985 | 2.1983 |
+| model_access_ns | 1.3830 | 1.7725 | 2.1497 | 2.1924 |
+| model_error_pct | 2.20 | 1.05 | 2.44 | 0.27 |
+| split_mv | 1167.5 | 1047.8 | 1030.4 | 1044.1 |
+| wl_to_sae_ns | 0.758 | 0.965 | 1.029 | 1.143 |
+| vssa_read_mv | 11.83 | 10.90 | 8.29 | 8.85 |
+| vddp_min_mv | 1105.3 | 996.3 | 1002.0 | 999.0 |
+| vddp_droop_pct | 7.89 | 7.75 | 7.22 | 7.50 |
+| t_decode_wordline_ns | 0.760 | 0.973 | 1.235 | 1.231 |
+| t_sense_enable_ns | 0.749 | 0.956 | 1.040 | 1.131 |
+| t_sense_output_ns | 0.634 | 0.816 | 1.109 | 1.061 |
+| c_bitline_ff | 9.16 | 9.16 | 9.16 | 9.16 |
+| i_cell_read_ua | 53.8 | 38.2 | 29.7 | 29.0 |
+| v_split_mv | 26.0 | 25.1 | 21.1 | 23.4 |
+| model_vssa_read_mv | 11.98 | 11.02 | 8.34 | 9.01 |
+| sense_offset_sigma_mv | 4.65 | 4.55 | 3.84 | 4.24 |
+| sense_offset_drawn_mv | -2.78 | -2.39 | -1.90 | -2.20 |
+| sense_offset_undecided | 0 | 0 | 1 | 0 |
+| transistor_deck_s | 261 | 288 | 307 | 289 |
+| run_s | 499 | 494 | 560 | 488 |
+
+Every row that the bench feeds was met at both corners. Seven to eleven ngspice runs of other work shared the eight cores throughout, so the run times are those of a loaded machine: the access deck at tt took 2228 time points and 6653 iterations, 33 ms an iteration against the 26 ms measured alone (design note Bench run times), so alone the bench would take about 390 s at tt. The plan's budget is 5 minutes. Of the access deck's 2127 accepted time points at tt, 1576 fall between 40 ns and 100 ns, where the sequencer climbs to READY and the deck's step grid puts breakpoints every 50 ps for 4 ns and every 0.5 ns for 40 ns after each step; the two reads and the write take 475. Without the 0.1 ns breakpoints of their first 5 ns, decode_wordline at tt took 343 time points and 45 s in place of 531 and 58 s, with the same figures to 0.03 ps; they are kept, since they were added for a run that stopped.
+
+`signoff sim signoff/dubhe.toml model --corner tt -j 1 --out /work/runs/model_tt` gave floor_misses 0 of 10, floor_mv 504.08 (the end of equation 8's range at VSSA 25 mV), in 10.3 s (13 s with the sign-off's set-up); at ss, 0 of 10 at 576.47 mV in 17.6 s.
 
 ## Running
 
@@ -186,29 +242,35 @@ vvp -n build/model_tb.vvp +params=tests/cases/model_round.params
 | the flag follows the supply | a read at 1.2 V, then VDD lowered below the floor and one more read |
 | bad files | a missing file, no plusarg, and the six files of tests/cases that must stop the model |
 
-`python3 -m pytest -q tests/test_model_bench.py` runs the model bench's own tests (36 cases, about 2 s), which simulate nothing:
+`python3 -m pytest -q tests/test_model_bench.py` runs the two benches' own tests (76 cases, about 13 s). They simulate no transistor; a few run the model in Icarus and one deck of ngspice sources:
 
 | Test | What it checks |
 |---|---|
-| parameter file | the writer's names against the model's parameter_name list, each value written once and read back, and a missing, unknown, non-numeric or negative figure refused |
+| parameter file | the writer's names against the model's parameter_name list and its unmeasured names against the model's, each value written once and read back, unmeasured names written as such, and a missing, unknown, non-numeric or negative figure, or an unmeasured flag coefficient, refused |
 | floor points | points on both sides within 10 mV and at 100 mV of the floor, and a floor with no room below refused |
 | margin verdict | margin.py's verdict 2 mV and 100 mV on each side of the floor, at the end of the range (tt fit) and at a zero of the margin (wide sigmas) |
 | floor misses | agreeing flags give 0, two flipped flags give 2, and a missing flag fails |
+| the model with unmeasured parameters | the floor check on the fit alone (both cases, no misses), a read with the sleep parameters unmeasured (2.4 ns from WL), a read with the access parameters unmeasured stopped, an unmeasured sigma stopped |
 | extracted column | the bitline capacitance of the larger side, a column with no capacitors refused, and the sense amplifier's devices found by their nets |
-| the model's read | the access time from the read, and a wrong word, a delayed read or a missing figure refused |
+| the model's read | the access time from the read, and a wrong word, a delayed read or a missing figure refused; the error against the transistors above and below, and a transistor time that is not above zero refused |
+| split needed | v_split by hand from four offsets, with both signs, and an undecided latch or a search at its span refused |
+| the access deck as run | the title, include and end left out, the header's load_scale taking the deck's place, one include of the macro required |
+| the access deck's measures | its control section on ngspice sources with the deck's node names: t_access_ns, split_mv, wl_to_sae_ns, vssa_read_mv, vddp_min_mv and vddp_droop_pct by hand, with the worse read first and then second and a larger VSSA peak and VDDP dip in the write's cycle that must not count; a Q that never falls fails the deck |
+
+tests/test_bench_nodes.py checks that every node the access deck names exists in the simulated netlist, that row 15 is the row farthest from the sense amplifier in the layout script, that the deck reads ffff and then 0000 at word 15 with every cell's state set, and that every input changes 0.3 ns after an edge.
 
 ## Parameter files in tests/cases
 
 | File | Use |
 |---|---|
-| model_typical.params | typical figures for the sequencer bench, a copy of the parameter file that the model bench wrote at tt (`signoff sim signoff/dubhe.toml model --corner tt`, 2026-12-26), since the sequencer bench takes no results from the model bench |
+| model_typical.params | typical figures for the sequencer bench, a copy of the parameter file that the model bench wrote at tt before this split (`signoff sim signoff/dubhe.toml model --corner tt`, 2026-12-26), since the sequencer bench takes no results from the other benches |
 | model_round.params | round figures for the known-answer tests, with margin_model's fit at tt |
 | model_wide_sigma.params | the round figures with wider sigmas and a stronger access device, so that the floor is a zero of the margin |
 | model_garbled, model_no_equals, model_unknown_name, model_duplicate_name, model_negative, model_missing_name | files that must stop the model |
-| model_bench_column.spice | a few lines in the form of the extracted column, for the model bench's capacitance and device readers |
+| model_bench_column.spice | a few lines in the form of the extracted column, for the access bench's capacitance and device readers |
 
 ## Limits
 
-The delays and currents are the block figures at the corner's supply, and VDD moves only the read-margin flag. A read taken before VSSA and VDDP have settled is delayed until they have, not judged for margin. Active supply current and write failures are not modelled.
+The delays and currents are the block figures at the corner's supply, and VDD moves only the read-margin flag. A read taken before VSSA and VDDP have settled is delayed until they have, not judged for margin, and with the switches' times unmeasured, as in CI, it is not delayed at all. Active supply current and write failures are not modelled. The model's wake time and retention current are not computed in CI (see Sleep parameters).
 
-The model bench's c_bitline holds only the extracted wire capacitance, not the access devices' junctions or the sense amplifier's and precharge's devices, so t_bitline is short by their share. It feeds only the sense-failure flag, which the split at SAE (1179 mV against the 26 mV needed) leaves far from firing.
+The access bench's c_bitline holds only the extracted wire capacitance, not the access devices' junctions or the sense amplifier's and precharge's devices, so t_bitline is short by their share. It feeds only the sense-failure flag, which the split at SAE (about 1.17 V at tt against the 26 mV needed) leaves far from firing.
