@@ -30,17 +30,9 @@ def test_wire_capacitance_sums_every_capacitor_on_the_net():
     assert wires["SAE"] == pytest.approx(2.25e-15)
 
 
-def test_parse_value_reads_suffixes():
-    assert measure.parse_value("2.2437e-16") == pytest.approx(2.2437e-16)
-    assert measure.parse_value("0.25f") == pytest.approx(0.25e-15)
-    assert measure.parse_value("1meg") == pytest.approx(1e6)
-    with pytest.raises(ValueError):
-        measure.parse_value("1.2.3f")
-
-
 @pytest.mark.parametrize("text, reason", [
-    (SMALL.replace("1.5e-15", "1.5e-1x5"), "not a SPICE number"),
-    (SMALL.replace("dubhe_column WL[0]", "other_cell WL[0]"), "no .subckt"),
+    (SMALL.replace("1.5e-15", "1.5x-15"), "is not a number"),
+    (SMALL.replace("dubhe_column WL[0]", "other_cell WL[0]"), "0 definitions of subcircuit dubhe_column"),
     (SMALL.replace(".ends dubhe_column\n", ""), "no .ends"),
     (SMALL.replace("Cw2 SAE VSS\n+ 2f\n", "Cw2 SAE VSS\n"), "without a value"),
 ])
@@ -121,14 +113,14 @@ def extracted():
 
 
 def test_bench_instances_the_extracted_ports_in_order(extracted):
-    ports, _ = measure.subcircuit(extracted)
-    assert column_rw.column_ports() == ports
+    ports, _ = measure.cell_netlist.subcircuit(extracted, "dubhe_column")
+    assert column_rw.column_ports() == list(ports)
     words = column_rw.column_instance(ports).split()
     assert len(words) == len(ports) + 2
 
 
 def test_every_shared_net_is_loaded(extracted):
-    ports, _ = measure.subcircuit(extracted)
+    ports, _ = measure.cell_netlist.subcircuit(extracted, "dubhe_column")
     shared = [p for p in ports if p not in ("BL", "BLB", "D", "Q", "VDD", "VSS")]
     assert sorted(column_rw.COLUMN_LOADS) == sorted(shared) == sorted(measure.NETS)
 

@@ -20,6 +20,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "model"))
+import cell_netlist  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[2]
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = Path(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/models")
@@ -45,50 +48,9 @@ MIM_AREA = 1.5e-15
 MIM_EDGE = 0.04e-15
 MIM_GRID = 0.01
 
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-          "f": 1e-15, "a": 1e-18}
-VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
-
-
-def parse_value(text):
-    """A SPICE number with its scale suffix, in SI units."""
-    match = VALUE.match(text.strip())
-    if not match:
-        raise ValueError(f"not a SPICE number: {text!r}")
-    scale = SUFFIX[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        elif raw.strip() and not raw.lstrip().startswith("*"):
-            lines.append(raw.strip())
-    return lines
-
-
-def subcircuit(text, name="dubhe_column"):
-    """Ports and element lines of one .subckt."""
-    ports, body, inside = None, [], False
-    for line in logical_lines(text):
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt" and len(words) > 1 and words[1].lower() == name:
-            ports, inside = [w for w in words[2:] if "=" not in w], True
-        elif inside and head.startswith(".ends"):
-            return ports, body
-        elif inside:
-            body.append(line)
-    if ports is None:
-        raise ValueError(f"no .subckt {name}")
-    raise ValueError(f".subckt {name} has no .ends")
-
-
 def wire_capacitance(text, nets=NETS):
     """Farads on each net: every capacitor of the extracted column that touches it."""
-    ports, body = subcircuit(text)
+    ports, body = cell_netlist.subcircuit(text, "dubhe_column")
     missing = [net for net in nets if net not in ports]
     if missing:
         raise ValueError(f"not ports of the column: {missing}")
@@ -99,7 +61,7 @@ def wire_capacitance(text, nets=NETS):
             continue
         if len(words) < 4:
             raise ValueError(f"capacitor without a value: {line!r}")
-        value = parse_value(words[3])
+        value = cell_netlist.number(words[3])
         if value < 0:
             raise ValueError(f"negative capacitor: {line!r}")
         for net in set(words[1:3]):
@@ -122,7 +84,7 @@ def source(net):
 def deck(text, corner, net, level, keep_wires=False):
     """The column at an operating point with a 1 V AC source on `net`, whose DC level is `level` (0 or 1)."""
     process, vdd, temp = CORNERS[corner]
-    ports, body = subcircuit(text)
+    ports, body = cell_netlist.subcircuit(text, "dubhe_column")
     if not keep_wires:
         body = [line for line in body if line[0] not in "cC"]
     levels = IDLE | {net: level}
