@@ -168,7 +168,8 @@ model against the specification. L1 to L8 are its findings.
        (34 % and 45 % shorter). func at tt ran to its end with the grid in
        4024 s, and the whole sign-off is estimated at about 900 minutes of
        one core, about 225 minutes on this machine (design note Bench run
-       times, Budget).
+       times, Budget). The budget was then rewritten from measurements, with
+       KLU back in every bench (B1).
      - doc/run_times.md, generated from the final CI run, with the figures
        against the targets.
    * - L4

@@ -187,7 +187,7 @@ The settled sleep point at ff, 1.32 V and 70 C, each path taken from the devices
 | Current leaving VSSA through the clamp | 10.06 nA | 9.90 nA |
 | VDDC (sequencer, isolation gates, wordline clamps) | 176.3 nA | 239.7 nA |
 
-The VDD current is the sum of the cell, bitline and header paths. The footer and clamp return the array current to VSS and add nothing to it. On the extracted column the bench reads its currents at the pins and the power switch alone, since the extraction renumbers the column's devices, so the cells and the bitline paths are given together.
+VDDC feeds the sequencer (the flow's 18 cells), the switch and isolation drivers (two sg13g2_buf_8, an sg13g2_buf_4 and an sg13g2_inv_2), the isolation block's gates and buffers, and the sixteen row drivers' wordline clamps. It is reported beside the retention current, not judged: in the CI run of db21890 it drew 295.96 nA at ff, 1.32 V and 70 C, 56.3 nA more than in own run D, before the drivers were added. The VDD current is the sum of the cell, bitline and header paths. The footer and clamp return the array current to VSS and add nothing to it. On the extracted column the bench reads its currents at the pins and the power switch alone, since the extraction renumbers the column's devices, so the cells and the bitline paths are given together.
 
 Against temperature at ff and 1.32 V (own run D, extracted column):
 
@@ -317,54 +317,51 @@ The picture is drawn from the built GDS by sim/plots/column_layout.py (`make plo
 
 ## Results
 
-The rows of the specification and the project's own rows, as judged by the runs named under each table. The figures from the own runs above are not entered here.
+Every figure below comes from one CI run: .ci/run on a clean clone of commit db21890, 2026-12-26, which ended with SIGNOFF PASS for signoff/dubhe_column.toml and signoff/dubhe.toml in 94.7 minutes on 8 cores (design note Bench run times); that run is named CI run of db21890 under Runs. "Extracted" means the whole macro with its sixteen columns simulated from the drawn column's extracted netlist and the rest from the schematics; "schematic" means the bitcell's schematic alone.
 
 | Row | Limit | Worst figure | At | Source | Status |
 |---|---|---:|---|---|---|
-| Function, typical (bits read back) | 512 | 512 | tt | schematic | met |
-| Function, every corner (bits read back) | 512 | 512 | all five corners | schematic | met |
-| Read access, wordline rise to Q | at most 4 ns | 2.645 ns | ss | schematic | met on the schematic; met on the extracted column in the runs named below |
-| Bitline split at sense enable | at least 60 mV | 1026 mV | sf | schematic | met |
-| Read margin, mean minus 4 sigma (2 samples of 200 cells) | at least 40 mV | 280.3 mV | fs | schematic | met |
-| Read margin with one pull-up aged by 50 mV (stretch) | above 0 mV | 278.3 mV | fs | schematic | met |
-| Hold margin in sleep, mean minus 3 sigma (30 samples) | at least 50 mV | 209.9 mV | ss | schematic | met |
-| Retention current | at most 120 nA | 48.66 nA | ff | schematic | met |
-| Retention current (stretch) | at most 80 nA | 48.66 nA | ff | schematic | met |
-| Sequencer and isolation current on VDDC (reported) | none | 176.3 nA | ff | schematic | reported |
-| Wake request to first valid read | at most 100 ns | 83.91 ns | ss | schematic | met |
-| Supply current, continuous reads at 10 MHz | at most 50 uA | 32.91 uA | tt | schematic | met |
-| Sense-amplifier offset sigma (30 samples) | at most 12 mV | 4.50 mV | ff | schematic | met on the schematic; 6.78 mV at ff on the extracted column in the run of a3568b2 named below |
-| Reset release to READY after a supply ramp | at most 100 ns | 61.69 ns | ss | schematic | met |
-| Margin model mean against a 400-cell population | at most 10 % | 0.34 % | sf | model against schematic | met |
-| Margin model sigma against a 400-cell population | at most 20 % | 3.83 % | fs | model against schematic | met |
-| Read margin at the model's supply floor, mean minus 4 sigma (400 cells) | at least 0 mV | 80.5 mV | ff | schematic | met in the runs named below the table |
-| Margin model mean against a 400-cell population at the floor | at most 10 % | 1.13 % | fs | model against schematic | met in the runs named below the table |
-| Margin model sigma against a 400-cell population at the floor | at most 20 % | 18.53 % | ss | model against schematic | met in the runs named below the table |
-| Margin model mean against a 400-cell population at 0.8 VDD | at most 10 % | 0.65 % | tt | model against schematic | met in the runs named below the table |
-| Margin model sigma against a 400-cell population at 0.8 VDD | at most 20 % | 6.00 % | fs | model against schematic | met in the runs named below the table |
-| Real-number model's read access against the transistors | at most 15 % | 0.47 % | tt | model against the extracted column | met at tt in the run named below the table; ss, ff, sf and fs not run |
-| Supply points where the model's read-failure flag disagrees with margin.py | 0 | 0 of 10 | tt | SystemVerilog model against margin.py | met at tt in the run named below the table |
-| Sequencer bench failures | 0 | 0 | no corner | RTL in the model, Icarus | met, in the run named below the table |
-| Longest power-down or wake | at most 4 cycles | 3 cycles | no corner | RTL in the model, Icarus | met, in the run named below the table |
+| Function, typical (bits read back) | 512 | 512 | tt | extracted | met |
+| Function, every corner (bits read back) | 512 | 512 | all five corners | extracted | met |
+| Read access, wordline rise to Q | at most 4 ns | 2.0985 ns | ss | extracted | met |
+| Bitline split at sense enable | at least 60 mV | 1010.8 mV | sf | extracted | met |
+| Read margin, mean minus 4 sigma (2 samples of 200 cells) | at least 40 mV | 280.34 mV | fs | schematic | met |
+| Read margin with one pull-up aged by 50 mV (stretch) | above 0 mV | 278.28 mV | fs | schematic | met |
+| Hold margin in sleep, mean minus 3 sigma (30 samples) | at least 50 mV | 209.87 mV | ss | schematic | met |
+| Retention current | at most 120 nA | 53.55 nA | ff | extracted | met |
+| Retention current (stretch) | at most 80 nA | 53.55 nA | ff | extracted | met |
+| Sequencer and isolation current on VDDC (reported) | none | 295.96 nA | ff | extracted | reported |
+| Wake request to first valid read | at most 100 ns | 83.19 ns | ss | extracted | met |
+| Supply current, continuous reads at 10 MHz | at most 50 uA | 33.05 uA | tt | extracted | met |
+| Sense-amplifier offset sigma (30 samples) | at most 12 mV | 6.88 mV | ff | extracted | met |
+| Reset release to READY after a supply ramp | at most 100 ns | 60.84 ns | ss | extracted | met |
+| Real-number model's read access against the transistors | at most 15 % | 2.44 % | ss | model against extracted | met |
+| Supply points where the model's read-failure flag disagrees with margin.py | 0 | 0 of 10 | every corner | SystemVerilog model against margin.py | met |
+| Margin model mean against a 400-cell population | at most 10 % | 0.14 % | ff | model against schematic | met |
+| Margin model sigma against a 400-cell population | at most 20 % | 3.58 % | fs | model against schematic | met |
+| Sequencer bench failures | 0 | 0 | no corner | RTL in the model, Icarus | met |
+| Longest power-down or wake | at most 4 cycles | 3 cycles | no corner | RTL in the model, Icarus | met |
 | Sequencer reset test in Icarus (outputs unknown after reset) | at most 0 | 0 | gate-level netlist | flow | met |
 | Sequencer setup slack, slow and fast corners, 5% derate | at least 0 ns | 11.333 ns | slow | flow | met |
 | Sequencer hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.182 ns | fast | flow | met |
 | Sequencer detailed-route violations | at most 0 | 0 | final database | flow | met |
+| Extracted column written and read alone (signoff/dubhe_column.toml) | at least 32 bits | 32 | all five corners | extracted | met |
 
-The four sequencer rows from the flow come from `signoff sim signoff/dubhe.toml sequencer_flow` and `signoff sim signoff/dubhe.toml sequencer_reset` on commit 9fbeb32, 2026-12-26 (design note Power-down sequencer). Every whole-macro figure above was simulated with the sequencer netlist that Yosys wrote before the flow; the flow's netlist adds port and clock buffers, which delay READY by about 0.2 ns in the sequencer's own transistor check, and no CI run has simulated the macro benches on it yet (the datasheet's own runs of 2026-12-26 do). In those runs the wake bench at ss, 1.08 V and 0 C stopped with "Timestep too small" where the clock restarts after the hold, and gave no figure; it ran at ss, 1.08 V and 70 C (83.26 ns). The datasheet, under Power-down and wake, gives the runs.
+The column's DRC (the kit's decks) has no violation and its LVS matches. The project's configuration adds rows of its own:
 
-The column has been drawn since this table was made, and every whole-macro bench now simulates its extracted netlist. The sign-off run on a clean clone of commit a3568b2, 2026-12-25, the first on the extracted column, gave read access 2.1 ns at ss, bitline split 1014 mV at sf and sense-amplifier offset sigma 6.78 mV at ff (30 samples), each met on the extracted column, but func stopped at fs (failure note Long steps on the extracted macro). The later runs, with the fixes for that stop, have not ended within CI's 120 minutes (design note Bench run times); in the one on commit b0bd64b, 2026-12-26, stopped after 88 minutes of sign-off, access met its row at all five corners, 1.041 ns at ff to 2.101 ns at ss. The table has therefore not been regenerated and still gives the schematic macro's figures: every figure in it except retention, the two sequencer bench rows and the four rows from the flow comes from the CI run: `signoff run signoff/dubhe.toml` in .ci/run on a clean clone of commit a7cafef, 2026-12-25. That run's retention bench stopped on a waveform line that named an unsaved vector, so the retention figures come from `signoff sim signoff/dubhe.toml retention --corner ff`, 2026-12-25, on the bench as committed after a7cafef; the bench's figures are unchanged by that fix.
+| Own row | Limit | Worst figure | At | Source | Status |
+|---|---|---:|---|---|---|
+| Sleep settled before each wake in func, before wake, before the retention measurement and before the hold margin | flag 1 | 1 | every run | extracted, schematic for the hold margin | met |
+| VSSA peak during a read of all 16 columns, the VSSA at which read_margin runs | at most 25 mV | 16.76 mV | ff | extracted | met |
+| Lowest VDDP during the access bench's reads, below VDD | at most 10 % | 8.46 % | ff | extracted | met |
+| Bits read back after wake, the periphery started as a pending write | at least 64 | 64 | ss | extracted | met |
+| Read margin at the model's supply floor, mean minus 4 sigma (400 cells) | at least 0 mV | 80.51 mV | ff | schematic | met |
+| Margin model mean and sigma at the floor | at most 10 % and 20 % | 1.13 % and 18.53 % | fs and ss | model against schematic | met |
+| Margin model mean and sigma at 0.8 VDD | at most 10 % and 20 % | 0.65 % and 6.00 % | tt and fs | model against schematic | met |
+| Read access at ss, 1.08 V, 70 C, output loads 30 % light | at most 4 ns | 2.1983 ns | ss | extracted | met |
+| Wake at sf, 1.08 V, 70 C | at most 100 ns | 82.61 ns | sf | extracted | met |
 
-The project's configuration adds rows of its own for two cases of the second review of the plan (the project's design review, S1 and S2):
-
-| Own row | Limit | Worst figure | At | Status |
-|---|---|---:|---|---|
-| VSSA peak during a read of all 16 columns, the VSSA at which read_margin runs | at most 25 mV | 17.1 mV | ff | met |
-| Sleep settled before each wake in func, before wake, before the retention measurement and before the hold margin | flag 1 | 1 | every run | met |
-
-These figures were printed by the same CI run, before the rows were added to the configuration; the retention bench's flag comes from its run at ff named above. The CI run on commit 148d6b7 judged all six rows met, with the same worst figures.
-
-The two sequencer bench rows come from `signoff sim signoff/dubhe.toml sequencer` on commit 73b9b0c, 2026-12-26, not from a CI run; the design note Power-down sequencer describes the bench. The two model rows come from `signoff sim signoff/dubhe.toml model --corner tt` on commit c828120, 2026-12-26, not from a CI run; the design note Real-number model describes the bench and gives its block figures. The five rows of the margin model at its floor and at 0.8 VDD come from `signoff sim signoff/dubhe.toml margin_model --corner CORNER` at each corner on commit 7f836e0, 2026-12-26, not from a CI run; the design note Read-margin model away from the corner's supply gives every figure.
+The four planted faults each failed their row in the same run: the footer typed ten times too wide (retention 164.67 nA), every column's VSSA joined to VSS (213.16 nA), the VDDP discharge gated by FTR (read current 149.07 uA) and the sequencer's header and footer swapped (12171 failures). The layout fault stands in signoff/pending with a reason that starts with 'tool:', and the model's wake and retention parameters, which no block simulation in CI measures, are listed there too (design note Real-number model).
 
 ## Runs
 
@@ -389,6 +386,7 @@ Runs by CI or by hand before these:
 
 | Run | What was run | Source |
 |---|---|---|
+| CI run of db21890 | .ci/run on a clean clone of commit db21890, 2026-12-26, SIGNOFF PASS for both configurations in 94.7 minutes | extracted column, with the write-data latches reset by ISO_B and the switch drivers |
 | CI run of a7cafef | `signoff run signoff/dubhe.toml` in .ci/run on a clean clone of commit a7cafef, 2026-12-25 | schematic macro, before the column was drawn |
 | retention run of 2026-12-25 | `signoff sim signoff/dubhe.toml retention --corner ff`, 2026-12-25, on the bench as committed after a7cafef | schematic macro |
 | CI run of a3568b2 | the sign-off run on a clean clone of commit a3568b2, 2026-12-25, the first on the extracted column; func stopped at fs | extracted column |
@@ -396,4 +394,4 @@ Runs by CI or by hand before these:
 
 ## Not yet built
 
-The planted faults in the model's circuit and in the layout script are not built yet. The real-number model and its command bench, the sequencer's self-checking bench, its Icarus reset test and its OpenROAD flow are built; the model bench has run at tt only. The read_margin deck writes no per-cell margins, so the read-margin plot needs the step by hand described under Read margin. The drawn column's figures wait for a sign-off run that ends. Their rows are listed in signoff/pending, as are the rows that are not met. Since the macro simulates the flow's sequencer netlist, wake at ss stops during its third read, so its three rows stand in signoff/pending (failure note Wake at ss stops with the flow's sequencer netlist).
+The layout fault cannot be planted in a form that the sign-off simulates, so it stands in signoff/pending with a reason that starts with 'tool:', and the circuit fault array_vssa_to_vss stands in for it (design note Planted faults). The model's wake and retention parameters are not measured by a block simulation in CI, so the model computes no wake time or retention current there; this is listed in signoff/pending too (design note Real-number model). The read_margin deck writes no per-cell margins, so the read-margin plot needs the step by hand described under Read margin. The Characteristics table above and the own runs A to H were made before the write-data latches took their reset from ISO_B and before the switch drivers; the Results table is from the CI run of db21890, which includes both.

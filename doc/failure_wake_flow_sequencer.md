@@ -41,3 +41,5 @@ Every run at ss, 1.08 V and 0 C, on the extracted column, with the sign-off's op
 | wake | the fix, trtol 1 | stopped at 305.0 ns |
 | func, to 700 ns, without the grid | the fix, trtol 3 | ran to 700 ns, through the write cycles and the first power-down |
 | wake, without the grid | the fix, trtol 3 | 83.23 ns, 64 bits, settled, 617 s |
+
+In the CI run of commit db21890 (2026-12-26), with the fix and the time-step grid after each sequencer step, func gave 512 bits with both holds settled at all five corners, wake 83.19 ns with 64 bits at ss, and the wake crossing at sf 82.61 ns. The grid stays: without it func and wake ended at ss (rows above), but neither has run without it at the other corners.
