@@ -15,6 +15,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import cell_netlist  # noqa: E402
 from stimulus import EDGE, LAUNCH, PERIOD, WORDS, format_pwl, ns  # noqa: E402
 
 COLUMN = ROOT / "spice" / "dubhe_column.sp"
@@ -123,11 +125,8 @@ def pwl_points(history):
 
 def column_ports(path=COLUMN):
     """Port names of dubhe_column, in order, from the hand-written level."""
-    text = re.sub(r"\n\+", " ", Path(path).read_text())
-    match = re.search(r"^\.subckt\s+dubhe_column\s+(.*)$", text, re.M | re.I)
-    if not match:
-        raise ValueError(f"no .subckt dubhe_column in {path}")
-    return match.group(1).split()
+    ports, _ = cell_netlist.subcircuit(Path(path).read_text(), "dubhe_column")
+    return list(ports)
 
 
 def column_instance(ports):

@@ -55,7 +55,7 @@ tests/test_column_loads.py checks the measurement's reading of a netlist and a l
 
 ## Run times
 
-`signoff sim signoff/dubhe_column.toml column_rw --corner C -j 1 --out /work/runs/column_rw_C`, working tree of 2026-12-26, two runs at a time, with other work on the machine (load average 9 to 11 on 8 cores). The time is ngspice's total analysis time (`rusage time`).
+`signoff sim signoff/dubhe_column.toml column_rw --corner C -j 1`, working tree of 2026-12-26, two runs at a time, with other work on the machine (load average 9 to 11 on 8 cores). The time is ngspice's total analysis time (`rusage time`).
 
 | Corner | bits_correct | Run time (s) | Time points | Iterations | Lowest VDDP (mV) |
 |---|---:|---:|---:|---:|---:|

@@ -190,7 +190,7 @@ No bench in CI measures the six sleep parameters. The whole-macro sleep and wake
 
 ### Results
 
-`signoff sim signoff/dubhe.toml access --corner tt -j 1 --out /work/runs/access_tt` and `signoff sim signoff/dubhe.toml access --corner ss -j 1 --out /work/runs/access_ss`, working tree of 2026-12-26, on the extracted column. With `--corner`, each also ran the conditions of row access_crossing_hot_low (1.08 V, 70 C, output loads 0.7) at its corner. The other corners have not been run.
+`signoff sim signoff/dubhe.toml access --corner tt -j 1` and `signoff sim signoff/dubhe.toml access --corner ss -j 1`, working tree of 2026-12-26, on the extracted column. With `--corner`, each also ran the conditions of row access_crossing_hot_low (1.08 V, 70 C, output loads 0.7) at its corner. The other corners have not been run.
 
 | Figure | tt | tt, 1.08 V, 70 C, loads 0.7 | ss | ss, 1.08 V, 70 C, loads 0.7 |
 |---|---:|---:|---:|---:|
@@ -217,7 +217,7 @@ No bench in CI measures the six sleep parameters. The whole-macro sleep and wake
 
 Every row that the bench feeds was met at both corners. Seven to eleven ngspice runs of other work shared the eight cores throughout, so the run times are those of a loaded machine: the access deck at tt took 2228 time points and 6653 iterations, 33 ms an iteration against the 26 ms measured alone (design note Bench run times), so alone the bench would take about 390 s at tt. The plan's budget is 5 minutes. Of the access deck's 2127 accepted time points at tt, 1576 fall between 40 ns and 100 ns, where the sequencer climbs to READY and the deck's step grid puts breakpoints every 50 ps for 4 ns and every 0.5 ns for 40 ns after each step; the two reads and the write take 475. Without the 0.1 ns breakpoints of their first 5 ns, decode_wordline at tt took 343 time points and 45 s in place of 531 and 58 s, with the same figures to 0.03 ps; they are kept, since they were added for a run that stopped.
 
-`signoff sim signoff/dubhe.toml model --corner tt -j 1 --out /work/runs/model_tt` gave floor_misses 0 of 10, floor_mv 504.08 (the end of equation 8's range at VSSA 25 mV), in 10.3 s (13 s with the sign-off's set-up); at ss, 0 of 10 at 576.47 mV in 17.6 s.
+`signoff sim signoff/dubhe.toml model --corner tt -j 1` gave floor_misses 0 of 10, floor_mv 504.08 (the end of equation 8's range at VSSA 25 mV), in 10.3 s (13 s with the sign-off's set-up); at ss, 0 of 10 at 576.47 mV in 17.6 s.
 
 ## Running
 
