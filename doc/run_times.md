@@ -6,6 +6,8 @@ Each bench run is one ngspice process on one thread, with KLU, gear integration,
 
 .ci/run on a clean clone of commit db21890, 2026-12-26, with an empty HOME, beside a copy of shared/, on a machine of 8 cores (`nproc`). It ended with SIGNOFF PASS for both configurations and exit 0.
 
+A second .ci/run, on a clean clone of commit 1074567 (later commits change tests, scripts that CI does not run, and documents) the same way, ended with SIGNOFF PASS for both configurations and exit 0 in 90.0 minutes (5401 s): 36 of 36 rows in 4688 s and the four faults in 445 s.
+
 | Step | Start (UTC) | Minutes |
 |---|---|---:|
 | installs, netlists, layout, generated files with the sequencer's flow, 264 tests | 23:35 | 2.6 |
