@@ -72,7 +72,7 @@ flow:
 sequencer-reset:
 	sh flow/sequencer_reset.sh
 
-sim: netlist
+sim: netlist layout
 	signoff sim signoff/dubhe.toml func --corner tt
 
 # outside CI: 70 single-threaded runs, three at a time, over an hour; writes doc/crossings.md
