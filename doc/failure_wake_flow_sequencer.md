@@ -42,4 +42,22 @@ Every run at ss, 1.08 V and 0 C, on the extracted column, with the sign-off's op
 | func, to 700 ns, without the grid | the fix, trtol 3 | ran to 700 ns, through the write cycles and the first power-down |
 | wake, without the grid | the fix, trtol 3 | 83.23 ns, 64 bits, settled, 617 s |
 
-In the CI run of commit db21890 (2026-12-26), with the fix and the time-step grid after each sequencer step, func gave 512 bits with both holds settled at all five corners, wake 83.19 ns with 64 bits at ss, and the wake crossing at sf 82.61 ns. The grid stays: without it func and wake ended at ss (rows above), but neither has run without it at the other corners.
+In the CI run of commit db21890 (2026-12-26), with the fix and the time-step grid after each sequencer step, func gave 512 bits with both holds settled at all five corners, wake 83.19 ns with 64 bits at ss, and the wake crossing at sf 82.61 ns.
+
+## The time-step grid removed
+
+func and wake then ran without the grid at every corner that they run in CI, each as its own `signoff sim signoff/dubhe.toml BENCH --corner C -j 1` on the working tree of commit e8d77c6 with the grid taken out of both decks (benches/stimulus.py, `grid=False`) and trtol 3 kept, seven runs side by side on eight cores, 2026-12-27. No run stopped, so no window was kept and no new cause was found: the write-data latches' reset by ISO_B and the drivers on ISO, HDR_B and FTR were what the grid had been standing in for.
+
+| Bench | Corner | Result | Time points | Analysis (s) |
+|---|---|---|---:|---:|
+| func | tt | 512 bits, both holds settled | 16707 | 2241 |
+| func | ss | 512 bits, both holds settled | 16234 | 2236 |
+| func | ff | 512 bits, both holds settled | 16937 | 2186 |
+| func | sf | 512 bits, both holds settled | 16293 | 2185 |
+| func | fs | 512 bits, both holds settled | 16087 | 2180 |
+| wake | ss | 83.23 ns, 64 bits, settled | 2798 | 393 |
+| wake | ss, 1.08 V, 70 C | 83.29 ns, 64 bits, settled | 2730 | 377 |
+| wake | sf | 82.57 ns, 64 bits, settled | 2782 | 373 |
+| wake | sf, 1.08 V, 70 C (row wake_crossing_hot_low) | 82.63 ns, 64 bits, settled | 2660 | 361 |
+
+In the CI run of e8d77c6, with the grid, func took 23262 to 24334 time points and about 58 minutes a corner under the same load, and wake about 15 minutes. The other benches that benches/stimulus.py writes (access, read_power, retention, startup) keep the grid, since they have not been run without it.
