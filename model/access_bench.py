@@ -1,8 +1,9 @@
-"""Read access on the transistors and in the real-number model at one corner.
+"""Read access on the transistors and in the real-number model at one corner, and the model's wake time and
+sleep current.
 
-Runs benches/access.sp on the corner's header and netlist, the block decks that the model's read needs, and
-the model in Icarus, and prints the access deck's figures with the model's error against them.
-Run by signoff once per corner (bench access); prints name = number figures.
+Runs benches/access.sp on the corner's header and netlist, the block decks that the model's read and sleep terms
+need, and the model in Icarus, and prints the access deck's figures with the model's error against them and the
+model's wake and sleep figures. Run by signoff once per corner (bench access); prints name = number figures.
 """
 
 import os
@@ -16,13 +17,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cell_netlist  # noqa: E402
 import margin_bench  # noqa: E402
 import model_decks  # noqa: E402
+import sleep_decks  # noqa: E402
 from model_decks import ModelBenchError, need, run_deck  # noqa: E402
 
 ACCESS_DECK = model_decks.ROOT / "benches" / "access.sp"
 TOP_INCLUDE = re.compile(r"(?i)^\.include\s+spice/dubhe_retain\.sp\s*$")
 # the access deck's figures, each a row's or reported beside them
 TRANSISTOR_FIGURES = ("t_access_ns", "split_mv", "wl_to_sae_ns", "vssa_read_mv", "vddp_min_mv", "vddp_droop_pct")
-SLEEP_NOT_RUN = "not measured: no sleep deck runs in CI (design note Real-number model, section Sleep parameters)"
+SWITCHES_LATER = "measured after the model has found the sleep VSSA from the sweeps"
+# the model's sleep figures, printed in nA, mV and ns
+SLEEP_FIGURES = {"model_wake_ns": "model_wake_ns", "model_retention_na": "i_retention_na",
+                 "model_always_on_na": "i_always_on_na", "model_vssa_sleep_mv": "vssa_sleep_mv",
+                 "model_cell_leak_na": "i_cell_leak_na", "model_column_leak_na": "i_column_leak_na",
+                 "model_clamp_na": "i_clamp_na", "model_footer_na": "i_footer_na"}
 
 
 def access_body(header, deck=ACCESS_DECK):
@@ -144,16 +151,29 @@ def main():
         raise ModelBenchError(f"{ACCESS_DECK} is missing")
 
     levels = model_decks.write_levels(folder, netlist)
+    switch = sleep_decks.Switch(netlist)
     decks = [model_decks.decode_deck(), model_decks.sense_deck(1e-9), model_decks.cell_read_deck(),
-             access_body(header)]
+             access_body(header), sleep_decks.sweep_deck(switch), sleep_decks.vssa_charge_deck(0.4),
+             sleep_decks.vddp_charge_deck(), sleep_decks.footer_deck(0.4, 1e-12, ""),
+             sleep_decks.header_deck(1e-12, ""), sleep_decks.always_on_deck(0.4)]
     model_decks.check_cells(decks, netlist, levels, "access")
 
     values, figures = block_parameters(folder, header, netlist, levels, vdd)
-    values |= {name: model_decks.UNMEASURED for name in model_decks.SLEEP_PARAMETERS}
-    parameters = model_decks.write_parameters(folder / "model.params", values, corner, "model/access_bench.py",
-                                              SLEEP_NOT_RUN)
-    model_figures, _ = model_decks.run_model(folder, parameters, vdd)
+    program = model_decks.build_model(folder)
+
+    def first_pass(table):
+        unmeasured = {name: model_decks.UNMEASURED for name in model_decks.SLEEP_PARAMETERS}
+        parameters = model_decks.write_parameters(folder / "model_vssa.params", values | unmeasured, corner,
+                                                  "model/access_bench.py", SWITCHES_LATER)
+        return model_decks.run_model(folder, parameters, vdd, program=program, sleep=table)[0]
+
+    sleep_values, table, sleep_figures = sleep_decks.sleep_parameters(folder, header, netlist, levels, vdd, corner,
+                                                                      switch, first_pass)
+    values |= sleep_values
+    parameters = model_decks.write_parameters(folder / "model.params", values, corner, "model/access_bench.py")
+    model_figures, _ = model_decks.run_model(folder, parameters, vdd, program=program, sleep=table)
     model_time = model_access(model_figures)
+    model_sleep = {name: float(model_figures.get(printed, "nan")) for name, printed in SLEEP_FIGURES.items()}
 
     transistors = run_deck(folder, "access", "* access: benches/access.sp on the transistors", access_body(header),
                            header, netlist, levels)
@@ -170,6 +190,11 @@ def main():
         "i_cell_read_ua": values["i_cell_read"] * 1e6,
         "v_split_mv": values["v_split"] * 1e3,
         "model_vssa_read_mv": values["vssa_read"] * 1e3,
+        **model_sleep,
+        "t_footer_on_ns": values["t_footer_on"] * 1e9,
+        "t_header_on_ns": values["t_header_on"] * 1e9,
+        "i_header_off_na": values["i_header_off"] * 1e9,
+        **sleep_figures,
         **figures,
         "transistor_deck_s": transistors["run_s"],
         "run_s": time.monotonic() - start,

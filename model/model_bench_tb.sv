@@ -64,10 +64,18 @@ module model_bench_tb;
   task automatic wake_and_read();
     #(PERIOD / 4) RST_N = 1'b1;
 
-    // asleep, then woken
+    // asleep, then woken with PD falling 0.1 ns after an edge, as in the wake bench, and a read offered
+    // at the first edge that READY allows: the sequencer's fourth after the fall
     repeat (2) @(posedge CLK);
-    #0.3 PD = 1'b0;
-    while (READY !== 1'b1) @(posedge CLK);
+    #0.1 PD = 1'b0;
+    repeat (3) @(posedge CLK);
+    #0.3;
+    if (READY !== 1'b1) $fatal(1, "model_bench_tb: READY is not high three edges after PD fell");
+    CE = 1'b1;
+    WE = 1'b0;
+    @(posedge CLK);
+    #0.3 CE = 1'b0;
+    @(posedge CLK);
 
     // a few idle cycles, so that the switches have settled before the read
     repeat (4) @(posedge CLK);
@@ -89,6 +97,14 @@ module model_bench_tb;
     $display("t_decode_wordline_ns = %0.9f", dut.t_decode_wordline * 1.0e9);
     $display("t_access_wordline_ns = %0.9f", dut.t_access_wordline * 1.0e9);
     $display("q_read = %h", Q);
+    $display("model_wake_ns = %0.9f", dut.t_wake * 1.0e9);
+    $display("vssa_sleep_mv = %0.9f", dut.vssa_sleep * 1.0e3);
+    $display("i_retention_na = %0.9f", dut.i_retention * 1.0e9);
+    $display("i_always_on_na = %0.9f", dut.i_always_on * 1.0e9);
+    $display("i_cell_leak_na = %0.9f", dut.i_cell_leak * 1.0e9);
+    $display("i_column_leak_na = %0.9f", dut.i_column_leak * 1.0e9);
+    $display("i_clamp_na = %0.9f", dut.i_clamp_sleep * 1.0e9);
+    $display("i_footer_na = %0.9f", dut.i_footer_sleep * 1.0e9);
     $display("read_fail = %0d", dut.read_fail);
     $display("sense_fail = %0d", dut.sense_fail);
   endtask

@@ -63,12 +63,10 @@ PARAMETERS = {
     "c_bitline": "extracted column: capacitors on BL or BLB, the larger",
     "i_cell_read": "cell_read: read_current",
     "v_split": "sense_offset_sensitivity: offset_drawn plus 5 sigma of the pairs' offsets",
-    "t_footer_on": "sleep and wake: CLK to VSSA below 20 mV",
-    "t_header_on": "sleep and wake: CLK to VDDP at 95 % of VDD",
-    "i_cell_leak": "one bitcell at the sleep VSSA",
-    "i_column_leak": "sleep: array current less 256 cells, over 16",
-    "i_header_off": "sleep: header current",
-    "i_always_on_leak": "sleep: VDDC current",
+    "t_footer_on": "footer_on: FTR 50 % to VSSA below 20 mV",
+    "t_header_on": "header_on: HDR_B 50 % to VDDP within 1 % of its final value",
+    "i_header_off": "sleep_sweep: header current with VDDP at 0",
+    "i_always_on_leak": "always_on: VDDC current, with 15 more columns' ISO current",
     "margin_k": "margin_bench.characterise: k",
     "margin_a1": "margin_bench.characterise: a1",
     "margin_a2": "margin_bench.characterise: a2",
@@ -85,10 +83,10 @@ PARAMETERS = {
     "vssa_read": "VSSA during a read",
 }
 SIGNED = {"margin_a1", "margin_a2", "margin_a3", "margin_a4", "margin_a5", "body_n"}
-# the model refuses a read without the first six and composes no wake or sleep current without the next six;
+# the model refuses a read without the first six and composes no wake or sleep current without the next four;
 # the read-failure flag needs the rest
 ACCESS_PARAMETERS = tuple(PARAMETERS)[:6]
-SLEEP_PARAMETERS = tuple(PARAMETERS)[6:12]
+SLEEP_PARAMETERS = tuple(PARAMETERS)[6:10]
 MAY_BE_UNMEASURED = set(ACCESS_PARAMETERS) | set(SLEEP_PARAMETERS)
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -672,10 +670,13 @@ def build_model(folder):
     return sequencer_bench.build(Path(folder) / "icarus", "model_bench_tb", [TESTBENCH, MODEL])
 
 
-def run_model(folder, parameters, vdd, points=None, program=None):
+def run_model(folder, parameters, vdd, points=None, program=None, sleep=None):
     """The model in its testbench: with points, its read-failure flag at each supply; without, a wake, a write
-    and a read at vdd. Returns the figures and the flags that it printed."""
+    and a read at vdd. sleep is the file of sleep sweeps, if any. Returns the figures and the flags that it
+    printed."""
     plusargs = [f"+params={parameters}", f"+vdd={vdd:.9f}"]
+    if sleep is not None:
+        plusargs.append(f"+sleep={sleep}")
     if points is not None:
         supplies_file = Path(folder) / "floor_points.txt"
         supplies_file.write_text("".join(f"{point:.9f}\n" for point in points))

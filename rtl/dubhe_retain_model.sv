@@ -25,7 +25,7 @@ module dubhe_retain_model (
   localparam real SQRT_2PI = 2.5066282746310002;
 
   // parameter file names, in the order of doc/model.md
-  localparam int NAMES = 26;
+  localparam int NAMES = 24;
 
   function automatic string parameter_name(int index);
     case (index)
@@ -37,40 +37,38 @@ module dubhe_retain_model (
       5: return "v_split";
       6: return "t_footer_on";
       7: return "t_header_on";
-      8: return "i_cell_leak";
-      9: return "i_column_leak";
-      10: return "i_header_off";
-      11: return "i_always_on_leak";
-      12: return "margin_k";
-      13: return "margin_a1";
-      14: return "margin_a2";
-      15: return "margin_a3";
-      16: return "margin_a4";
-      17: return "margin_a5";
-      18: return "vth_p";
-      19: return "vth_n";
-      20: return "vth_ax";
-      21: return "sigma_p";
-      22: return "sigma_n";
-      23: return "sigma_ax";
-      24: return "body_n";
-      25: return "vssa_read";
+      8: return "i_header_off";
+      9: return "i_always_on_leak";
+      10: return "margin_k";
+      11: return "margin_a1";
+      12: return "margin_a2";
+      13: return "margin_a3";
+      14: return "margin_a4";
+      15: return "margin_a5";
+      16: return "vth_p";
+      17: return "vth_n";
+      18: return "vth_ax";
+      19: return "sigma_p";
+      20: return "sigma_n";
+      21: return "sigma_ax";
+      22: return "body_n";
+      23: return "vssa_read";
       default: return "";
     endcase
   endfunction
 
   // a bench that does not run a parameter's deck writes it as unmeasured; the read-failure
-  // flag's coefficients (12 to 25) must always be measured
-  localparam int LAST_UNMEASURED = 11;
+  // flag's coefficients (10 to 23) must always be measured
+  localparam int LAST_UNMEASURED = 9;
 
   // 1: above zero, 0: at least zero, -1: any sign
   function automatic int parameter_sign(int index);
     if (index <= 5) return 1;
-    if (index <= 11) return 0;
-    if (index == 12) return 1;
-    if (index <= 17) return -1;
-    if (index <= 23) return 1;
-    if (index == 24) return -1;
+    if (index <= 9) return 0;
+    if (index == 10) return 1;
+    if (index <= 15) return -1;
+    if (index <= 21) return 1;
+    if (index == 22) return -1;
     return 0;
   endfunction
 
@@ -89,10 +87,8 @@ module dubhe_retain_model (
   real c_bitline;          // extracted column: capacitance of one bitline with its 16 cells
   real i_cell_read;        // bitcell at the corner: BL current with WL and BL at VDD, the read node at 0
   real v_split;            // sense amplifier in the extracted column: split it needs, five offset sigmas
-  real t_footer_on;        // power switch with the array's VSSA load: CLK to VSSA below 20 mV from the clamp voltage
-  real t_header_on;        // power switch with VDDP's decoupling and periphery: CLK to VDDP within 5% of VDD
-  real i_cell_leak;        // bitcell at the settled clamp VSSA: VDD current of one cell
-  real i_column_leak;      // column in sleep: VDD current of one column's bitline paths (precharge, sense inputs)
+  real t_footer_on;        // power switch with the array's VSSA load: FTR 50% to VSSA below 20 mV from the sleep VSSA
+  real t_header_on;        // power switch with VDDP's decoupling and periphery: HDR_B 50% to VDDP within 1% of final
   real i_header_off;       // power switch in sleep: header off current with VDDP at 0
   real i_always_on_leak;   // sequencer, isolation gates and wordline clamps in sleep: VDDC current
   real margin_k, margin_a1, margin_a2, margin_a3, margin_a4, margin_a5;  // margin_model's fit at the corner
@@ -105,6 +101,18 @@ module dubhe_retain_model (
   real t_access_clock;     // CLK to Q
   real i_retention;        // VDD pin in settled sleep
   real i_always_on;        // VDDC pin in settled sleep
+  real vssa_sleep;         // settled sleep VSSA, where the array's current into VSSA meets the clamp's and footer's
+  real i_cell_leak;        // VDD current of one bitcell at vssa_sleep
+  real i_column_leak;      // VDD current of one column's bitline paths at vssa_sleep
+  real i_clamp_sleep, i_footer_sleep;  // clamp and footer currents at vssa_sleep
+
+  // sleep currents against VSSA, from the DC sweeps of the +sleep file: one bitcell's VDD and VSSA
+  // currents, one column's bitline paths' VDD and VSSA currents, the clamp's and the footer's
+  localparam int SLEEP_ROWS = 201;
+  localparam int SLEEP_COLUMNS = 7;
+  real sleep_table [0:SLEEP_ROWS-1][0:SLEEP_COLUMNS-1];
+  int sleep_rows;
+  string sleep_file;
   real margin_mean, margin_sigma, margin_m4s, supply_low_end;
   logic read_fail;
   logic sense_fail;
@@ -303,33 +311,139 @@ module dubhe_retain_model (
     v_split = value[5];
     t_footer_on = value[6];
     t_header_on = value[7];
-    i_cell_leak = value[8];
-    i_column_leak = value[9];
-    i_header_off = value[10];
-    i_always_on_leak = value[11];
-    margin_k = value[12];
-    margin_a1 = value[13];
-    margin_a2 = value[14];
-    margin_a3 = value[15];
-    margin_a4 = value[16];
-    margin_a5 = value[17];
-    vth_p = value[18];
-    vth_n = value[19];
-    vth_ax = value[20];
-    sigma_p = value[21];
-    sigma_n = value[22];
-    sigma_ax = value[23];
-    body_n = value[24];
-    vssa_read = value[25];
+    i_header_off = value[8];
+    i_always_on_leak = value[9];
+    margin_k = value[10];
+    margin_a1 = value[11];
+    margin_a2 = value[12];
+    margin_a3 = value[13];
+    margin_a4 = value[14];
+    margin_a5 = value[15];
+    vth_p = value[16];
+    vth_n = value[17];
+    vth_ax = value[18];
+    sigma_p = value[19];
+    sigma_n = value[20];
+    sigma_ax = value[21];
+    body_n = value[22];
+    vssa_read = value[23];
   endtask
+
+  // sleep sweeps: each line 'vssa cell_vdd cell_vssa paths_vdd paths_vssa clamp footer' in volts and amperes,
+  // VSSA rising from 0; without +sleep the sleep VSSA and the retention current are not a number
+  task automatic load_sleep_table();
+    int file, line_number, found;
+    string line, body;
+    real row [0:SLEEP_COLUMNS-1];
+
+    sleep_rows = 0;
+    if (!$value$plusargs("sleep=%s", sleep_file)) begin
+      sleep_file = "";
+      return;
+    end
+    file = $fopen(sleep_file, "r");
+    if (file == 0)
+      $fatal(1, "dubhe_retain_model: cannot open sleep sweep file %s", sleep_file);
+    line_number = 0;
+    while ($fgets(line, file)) begin
+      line_number++;
+      body = line;
+      for (int i = 0; i < line.len(); i++)
+        if (line[i] == "#") begin
+          body = line.substr(0, i - 1);
+          break;
+        end
+      body = trimmed(body);
+      if (body.len() == 0) continue;
+      if (!numbers_only(body))
+        $fatal(1, "dubhe_retain_model: %s line %0d: \"%s\" is not %0d numbers in SI units", sleep_file, line_number,
+               body, SLEEP_COLUMNS);
+      found = $sscanf(body, "%f %f %f %f %f %f %f", row[0], row[1], row[2], row[3], row[4], row[5], row[6]);
+      if (found != SLEEP_COLUMNS || word_count(body) != SLEEP_COLUMNS)
+        $fatal(1, "dubhe_retain_model: %s line %0d: \"%s\" is not %0d numbers in SI units", sleep_file, line_number,
+               body, SLEEP_COLUMNS);
+      if (sleep_rows == SLEEP_ROWS)
+        $fatal(1, "dubhe_retain_model: %s line %0d: more than %0d rows", sleep_file, line_number, SLEEP_ROWS);
+      if (sleep_rows == 0 ? row[0] != 0.0 : !(row[0] > sleep_table[sleep_rows - 1][0]))
+        $fatal(1, "dubhe_retain_model: %s line %0d: VSSA must start at 0 and rise from row to row", sleep_file,
+               line_number);
+      // the paths' VSSA current may be of either sign; every other current leaves its supply
+      for (int c = 1; c < SLEEP_COLUMNS; c++)
+        if (c != 4 && row[c] < 0.0)
+          $fatal(1, "dubhe_retain_model: %s line %0d: current %0d must not be negative", sleep_file, line_number, c);
+      for (int c = 0; c < SLEEP_COLUMNS; c++) sleep_table[sleep_rows][c] = row[c];
+      sleep_rows++;
+    end
+    $fclose(file);
+    if (sleep_rows < 2)
+      $fatal(1, "dubhe_retain_model: %s holds %0d rows, at least 2 are needed", sleep_file, sleep_rows);
+  endtask
+
+  function automatic bit numbers_only(string text);
+    string word;
+    int start;
+    start = -1;
+    for (int i = 0; i <= text.len(); i++)
+      if (i == text.len() || is_space(text[i])) begin
+        if (start >= 0) begin
+          word = text.substr(start, i - 1);
+          if (!is_number(word)) return 0;
+          start = -1;
+        end
+      end else if (start < 0) start = i;
+    return 1;
+  endfunction
+
+  function automatic int word_count(string text);
+    int count;
+    bit in_word;
+    count = 0;
+    in_word = 0;
+    for (int i = 0; i < text.len(); i++)
+      if (is_space(text[i])) in_word = 0;
+      else if (!in_word) begin
+        in_word = 1;
+        count++;
+      end
+    return count;
+  endfunction
+
+  // a column of the sweep at VSSA, linear between rows
+  function automatic real sleep_at(int column, real vssa);
+    real share;
+    for (int r = 1; r < sleep_rows; r++)
+      if (vssa <= sleep_table[r][0]) begin
+        share = (vssa - sleep_table[r - 1][0]) / (sleep_table[r][0] - sleep_table[r - 1][0]);
+        return sleep_table[r - 1][column] + share * (sleep_table[r][column] - sleep_table[r - 1][column]);
+      end
+    return not_a_number();
+  endfunction
+
+  // current into VSSA less the current out of it: the array's cells and paths against clamp and footer
+  function automatic real vssa_balance(int r);
+    return CELLS * sleep_table[r][2] + COLUMNS * sleep_table[r][4] - sleep_table[r][5] - sleep_table[r][6];
+  endfunction
+
+  // the sleep VSSA: the first row where the balance turns negative, linear within that step
+  function automatic real settled_vssa();
+    real lower, upper;
+    if (vssa_balance(0) <= 0.0) return 0.0;
+    for (int r = 1; r < sleep_rows; r++) begin
+      lower = vssa_balance(r - 1);
+      upper = vssa_balance(r);
+      if (upper <= 0.0)
+        return sleep_table[r - 1][0] + lower / (lower - upper) * (sleep_table[r][0] - sleep_table[r - 1][0]);
+    end
+    return not_a_number();
+  endfunction
 
   // access, wake and retention terms
 
   task automatic compose();
     access_measured = all_measured(0, 5);
     switches_measured = all_measured(6, 7);
-    retention_measured = all_measured(8, 10);
-    always_on_measured = all_measured(11, 11);
+    retention_measured = all_measured(8, 8);
+    always_on_measured = all_measured(9, 9);
 
     if (access_measured) begin
       t_bitline = c_bitline * v_split / i_cell_read;
@@ -351,11 +465,29 @@ module dubhe_retain_model (
     if (!switches_measured)
       $display("dubhe_retain_model: %s marks %s unmeasured: a read is timed from its edge, as if the switches had settled, and t_wake is not a number",
                parameter_file, unmeasured_names(6, 7));
+    vssa_sleep = not_a_number();
+    i_cell_leak = not_a_number();
+    i_column_leak = not_a_number();
+    i_clamp_sleep = not_a_number();
+    i_footer_sleep = not_a_number();
+    if (sleep_rows > 0) begin
+      vssa_sleep = settled_vssa();
+      if (vssa_sleep != vssa_sleep)
+        $display("dubhe_retain_model: in %s the clamp and footer never carry the array's current: no sleep VSSA",
+                 sleep_file);
+      else begin
+        i_cell_leak = sleep_at(1, vssa_sleep);
+        i_column_leak = sleep_at(3, vssa_sleep);
+        i_clamp_sleep = sleep_at(5, vssa_sleep);
+        i_footer_sleep = sleep_at(6, vssa_sleep);
+      end
+    end else
+      $display("dubhe_retain_model: no sleep sweep file (+sleep): the sleep VSSA and the retention current are not a number");
     i_retention = retention_measured ? CELLS * i_cell_leak + COLUMNS * i_column_leak + i_header_off : not_a_number();
     i_always_on = always_on_measured ? i_always_on_leak : not_a_number();
     if (!retention_measured || !always_on_measured)
       $display("dubhe_retain_model: %s marks %s unmeasured: the sleep currents that need them are not a number",
-               parameter_file, unmeasured_names(8, 11));
+               parameter_file, unmeasured_names(8, 9));
   endtask
 
   // read margin, after model/margin.py's predict and supply_floor
@@ -524,6 +656,7 @@ module dubhe_retain_model (
   initial begin
     read_fail = 1'bx;
     load_parameters();
+    load_sleep_table();
     compose();
     #0 evaluate_margin();
     parameters_loaded = 1'b1;

@@ -8,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 ROUND = CASES / "model_round.params"
+ROUND_SLEEP = CASES / "model_round.sleep"
 WIDE_SIGMA = CASES / "model_wide_sigma.params"
 HARNESS = ROOT / "tests" / "model_tb.sv"
 
@@ -23,6 +24,8 @@ T_BITLINE = 50e-15 * 0.1 / 20e-6 * 1e9
 T_WORDLINE_TO_Q = 2.0 + 0.4
 T_CLOCK_TO_Q = 1.0 + T_WORDLINE_TO_Q
 T_WAKE = 4 * 20 - 0.1 + T_CLOCK_TO_Q
+# model_round.sleep: 256 cells of 0.1 nA into VSSA meet the clamp's 100 nA per volt at 256 mV
+VSSA_SLEEP = 256 * 0.1 / 100 * 1000
 I_RETENTION = 256 * 0.1 + 16 * 0.5 + 4.0
 I_ALWAYS_ON = 100.0
 
@@ -32,8 +35,9 @@ def program(tmp_path_factory):
     return bench.build(tmp_path_factory.mktemp("model"), "model_tb", [HARNESS, bench.MODEL])
 
 
-def run(program, parameters, **plusargs):
-    text = bench.simulate(program, f"+params={parameters}", *(f"+{name}={value}" for name, value in plusargs.items()))
+def run(program, parameters, sleep=ROUND_SLEEP, **plusargs):
+    arguments = [f"+params={parameters}"] + ([f"+sleep={sleep}"] if sleep else [])
+    text = bench.simulate(program, *arguments, *(f"+{name}={value}" for name, value in plusargs.items()))
     figures = {}
     for line in text.splitlines():
         name, equals, value = line.partition(" = ")
@@ -46,9 +50,25 @@ def number(figures, name):
     return float(figures[name])
 
 
-def fatal(program, parameters):
-    done = subprocess.run(["vvp", "-n", str(program), f"+params={parameters}"], capture_output=True, text=True)
+def fatal(program, parameters, sleep=None):
+    arguments = [f"+params={parameters}"] + ([f"+sleep={sleep}"] if sleep else [])
+    done = subprocess.run(["vvp", "-n", str(program), *arguments], capture_output=True, text=True)
     return done.returncode, done.stdout + done.stderr
+
+
+def sleep_variant(tmp_path, column, scale=1.0, offset=0.0):
+    """model_round.sleep with one current column scaled and offset (A), the others kept."""
+    lines = []
+    for line in ROUND_SLEEP.read_text().splitlines():
+        if line.startswith("#"):
+            lines.append(line)
+            continue
+        words = line.split()
+        words[column] = repr(float(words[column]) * scale + offset)
+        lines.append(" ".join(words))
+    path = tmp_path / "variant.sleep"
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def variant(tmp_path, **values):
@@ -87,6 +107,11 @@ def test_round_case_by_hand(program):
     assert number(figures, "model_wake_ns") == pytest.approx(T_WAKE, abs=1e-6)
     assert number(figures, "i_retention_na") == pytest.approx(I_RETENTION, abs=1e-9)
     assert number(figures, "i_always_on_na") == pytest.approx(I_ALWAYS_ON, abs=1e-9)
+    assert number(figures, "vssa_sleep_mv") == pytest.approx(VSSA_SLEEP, abs=1e-6)
+    assert number(figures, "i_cell_leak_na") == pytest.approx(0.1, abs=1e-9)
+    assert number(figures, "i_column_leak_na") == pytest.approx(0.5, abs=1e-9)
+    assert number(figures, "i_clamp_na") == pytest.approx(25.6, abs=1e-6)
+    assert number(figures, "i_footer_na") == pytest.approx(0.0, abs=1e-9)
     assert figures["q_read"] == "a5c3"
     assert figures["q_asleep"] == "0000"
     assert figures["read_fail"] == "0"
@@ -110,9 +135,8 @@ TERMS = [
     # header on at the second edge, ready 50 ns later
     ("t_header_on", 50e-9, "wake_ns", 40 + 50 - 0.1 + T_CLOCK_TO_Q),
     ("t_header_on", 50e-9, "model_wake_ns", 40 + 50 - 0.1 + T_CLOCK_TO_Q),
-    ("i_cell_leak", 0.2e-9, "i_retention_na", I_RETENTION + 256 * 0.1),
-    ("i_column_leak", 1e-9, "i_retention_na", I_RETENTION + 16 * 0.5),
     ("i_header_off", 8e-9, "i_retention_na", I_RETENTION + 4.0),
+    ("i_header_off", 8e-9, "vssa_sleep_mv", VSSA_SLEEP),
     ("i_always_on_leak", 200e-9, "i_retention_na", I_RETENTION),
     ("i_always_on_leak", 200e-9, "i_always_on_na", 2 * I_ALWAYS_ON),
 ]
@@ -122,6 +146,74 @@ TERMS = [
 def test_each_term_by_hand(program, tmp_path, name, value, figure, expected):
     figures = run(program, variant(tmp_path, **{name: value}))
     assert number(figures, figure) == pytest.approx(expected, abs=1e-6)
+
+
+# each column of the sleep sweeps changed alone: (column, scale, offset in A, figure, expected)
+SLEEP_TERMS = [
+    (1, 2.0, 0.0, "i_retention_na", I_RETENTION + 256 * 0.1),
+    (1, 2.0, 0.0, "vssa_sleep_mv", VSSA_SLEEP),
+    (2, 2.0, 0.0, "vssa_sleep_mv", 2 * VSSA_SLEEP),
+    (2, 2.0, 0.0, "i_retention_na", I_RETENTION),
+    (3, 2.0, 0.0, "i_retention_na", I_RETENTION + 16 * 0.5),
+    # 16 columns' paths of 0.4 nA into VSSA add 6.4 nA to the cells' 25.6
+    (4, 1.0, 0.4e-9, "vssa_sleep_mv", (25.6 + 6.4) / 100 * 1000),
+    (5, 0.5, 0.0, "vssa_sleep_mv", 2 * VSSA_SLEEP),
+    (5, 0.5, 0.0, "i_clamp_na", 25.6),
+    # a footer of 10 nA leaves 15.6 nA to the clamp
+    (6, 1.0, 10e-9, "vssa_sleep_mv", 15.6 / 100 * 1000),
+    (6, 1.0, 10e-9, "i_footer_na", 10.0),
+]
+
+
+@pytest.mark.parametrize("column, scale, offset, figure, expected", SLEEP_TERMS,
+                         ids=[f"column{t[0]}-x{t[1]}+{t[2]}-{t[3]}" for t in SLEEP_TERMS])
+def test_each_sleep_sweep_by_hand(program, tmp_path, column, scale, offset, figure, expected):
+    figures = run(program, ROUND, sleep=sleep_variant(tmp_path, column, scale, offset))
+    assert number(figures, figure) == pytest.approx(expected, abs=1e-6)
+
+
+def test_vssa_at_zero_where_the_footer_carries_everything(program, tmp_path):
+    figures = run(program, ROUND, sleep=sleep_variant(tmp_path, 6, 1.0, 1e-6))
+    assert number(figures, "vssa_sleep_mv") == 0.0
+    assert number(figures, "i_retention_na") == pytest.approx(I_RETENTION, abs=1e-9)
+
+
+def test_no_sleep_vssa_where_the_clamp_never_carries_the_array(program, tmp_path):
+    figures = run(program, ROUND, sleep=sleep_variant(tmp_path, 5, 0.0))
+    assert figures["vssa_sleep_mv"] == "nan" and figures["i_retention_na"] == "nan"
+    assert number(figures, "i_always_on_na") == pytest.approx(I_ALWAYS_ON, abs=1e-9)
+
+
+def test_no_sleep_file_leaves_the_retention_current_unknown(program):
+    figures = run(program, ROUND, sleep=None)
+    assert figures["vssa_sleep_mv"] == "nan" and figures["i_retention_na"] == "nan"
+    assert number(figures, "wake_ns") == pytest.approx(T_WAKE, abs=1e-6)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("0.0 1e-10 1e-10 5e-10 0 0\n0.1 1e-10 1e-10 5e-10 0 1e-8 0\n", "is not 7 numbers"),
+    ("0.0 1e-10 1e-10 5e-10 0 0 0\n0.1 1e-10 1e-10 5e-10 0 1e-8 0 0\n", "is not 7 numbers"),
+    ("0.0 1e-10 1e-10 5e-10 0 0 0\n0.1 1e-10 1nA 5e-10 0 1e-8 0\n", "is not 7 numbers"),
+    ("0.0 1e-10 1e-10 5e-10 0 0 0\n0.0 1e-10 1e-10 5e-10 0 1e-8 0\n", "must start at 0 and rise"),
+    ("0.1 1e-10 1e-10 5e-10 0 0 0\n0.2 1e-10 1e-10 5e-10 0 1e-8 0\n", "must start at 0 and rise"),
+    ("0.0 1e-10 1e-10 5e-10 0 0 0\n0.1 1e-10 1e-10 5e-10 0 -1e-8 0\n", "current 5 must not be negative"),
+    ("0.0 1e-10 1e-10 5e-10 0 0 0\n", "at least 2 are needed"),
+])
+def test_bad_sleep_file_fails(program, tmp_path, text, message):
+    path = tmp_path / "bad.sleep"
+    path.write_text(text)
+    code, output = fatal(program, ROUND, path)
+    assert code != 0 and message in output
+
+
+def test_negative_paths_current_into_vssa_is_allowed(program, tmp_path):
+    figures = run(program, ROUND, sleep=sleep_variant(tmp_path, 4, 1.0, -0.1e-9))
+    assert number(figures, "vssa_sleep_mv") == pytest.approx((25.6 - 1.6) / 100 * 1000, abs=1e-6)
+
+
+def test_missing_sleep_file_fails(program, tmp_path):
+    code, output = fatal(program, ROUND, tmp_path / "none.sleep")
+    assert code != 0 and "cannot open sleep sweep file" in output
 
 
 @pytest.mark.parametrize("plusargs, expected", [

@@ -46,7 +46,7 @@ def margin_case(path):
 
 def test_writer_covers_every_name_the_model_reads():
     names = model_names()
-    assert len(names) == 26
+    assert len(names) == 24
     assert list(model_decks.PARAMETERS) == names
 
 
@@ -90,7 +90,7 @@ def test_unmeasured_flag_coefficient_fails(tmp_path, name):
     assert not (tmp_path / "model.params").exists()
 
 
-@pytest.mark.parametrize("name", ["t_decode_wordline", "v_split", "i_column_leak", "body_n", "vssa_read"])
+@pytest.mark.parametrize("name", ["t_decode_wordline", "v_split", "i_header_off", "body_n", "vssa_read"])
 def test_missing_figure_fails(tmp_path, name):
     values = read_parameters(CASES / "model_round.params")
     del values[name]
@@ -107,8 +107,8 @@ def test_figure_that_is_no_number_fails(tmp_path, value):
 
 
 def test_negative_current_fails(tmp_path):
-    values = read_parameters(CASES / "model_round.params") | {"i_column_leak": -1e-12}
-    with pytest.raises(model_decks.ModelBenchError, match="i_column_leak is -1e-12, below zero"):
+    values = read_parameters(CASES / "model_round.params") | {"i_header_off": -1e-12}
+    with pytest.raises(model_decks.ModelBenchError, match="i_header_off is -1e-12, below zero"):
         model_decks.write_parameters(tmp_path / "model.params", values)
 
 
@@ -503,7 +503,13 @@ def test_access_bench_lists_the_kit_cells_that_its_decks_instance():
     texts = [(ROOT / "spice" / name).read_text() for name in ("dubhe_retain.sp", "dubhe_array.sp", "dubhe_decoder.sp",
                                                               "dubhe_isolation.sp")]
     texts.append((ROOT / "benches" / "access.sp").read_text())
+    import sleep_decks
+    netlist = ROOT / "build" / "dubhe_power_switch.spice"
+    switch = sleep_decks.Switch(netlist)
     texts += ["\n".join(deck) for deck in (model_decks.decode_deck(), model_decks.sense_deck(1e-9),
-                                           model_decks.cell_read_deck())]
+                                           model_decks.cell_read_deck(), sleep_decks.sweep_deck(switch),
+                                           sleep_decks.vssa_charge_deck(0.4), sleep_decks.vddp_charge_deck(),
+                                           sleep_decks.footer_deck(0.4, 1e-12, ""), sleep_decks.header_deck(1e-12, ""),
+                                           sleep_decks.always_on_deck(0.4))]
     used = set(re.findall(r"\bsg13g2_\w+", "\n".join(texts)))
     assert used <= listed, sorted(used - listed)

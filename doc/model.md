@@ -22,6 +22,8 @@ The internal signals that benches read are listed in the table below. Times are 
 | t_bitline, t_access_wordline, t_access_clock | composed read times |
 | t_wake | time from the PD fall that requested the last wake to the end of the first read after it |
 | i_retention, i_always_on | VDD and VDDC current in settled sleep |
+| vssa_sleep | settled sleep VSSA, solved from the sleep sweeps |
+| i_cell_leak, i_column_leak, i_clamp_sleep, i_footer_sleep | one cell's and one column's bitline paths' VDD current, and the clamp's and footer's currents, at vssa_sleep |
 | margin_mean, margin_sigma, margin_m4s | read margin of the per-cell minimum at the present supply, in volts |
 | read_fail, sense_fail | read-failure flags |
 | access_taken | an access was taken at the last rising edge |
@@ -41,14 +43,15 @@ An access is taken at a rising edge of CLK while READY is high and CE is high. R
 | sense failure | sense_fail when t_bitline > t_sense_enable |
 | start of a read | the later of its edge, the FTR rise plus t_footer_on and the HDR_B fall plus t_header_on |
 | Q valid | start of the read plus t_access_clock |
-| retention current at the VDD pin | i_retention = 256 i_cell_leak + 16 i_column_leak + i_header_off |
+| sleep VSSA | vssa_sleep solves 256 I_cell,VSSA(V) + 16 I_paths,VSSA(V) = I_clamp(V) + I_footer(V) |
+| retention current at the VDD pin | i_retention = 256 I_cell,VDD(vssa_sleep) + 16 I_paths,VDD(vssa_sleep) + i_header_off |
 | always-on current at the VDDC pin | i_always_on = i_always_on_leak |
 
 SAE is fired by the timing block's delay chain, whatever split the bitlines have reached, so the bitline term does not add to the access time. It sets the split at sense enable instead, and a cell that needs longer than the chain for the split that the sense amplifier needs is a sense failure.
 
 Wake follows the sequencer's edges. With PD falling a time d after an edge, the footer turns on at the first edge, the header at the second, ISO falls at the third and the first read is taken at the fourth. When both switches settle within their cycles, the wake time is 4 T - d + t_access_clock for a clock period T. A switch that settles later delays the first read by the excess.
 
-The footer and the clamp return the array's current to VSS. Their currents set the sleep VSSA, and with it i_cell_leak, but add nothing at the VDD pin.
+The footer and the clamp return the array's current to VSS. Their currents set the sleep VSSA, and with it the cells' leakage, but add nothing at the VDD pin. Each current I(V) is a column of the sleep sweep file (see Sleep sweep file), taken linearly between its rows. VSSA settles where the current that the 256 cells and the 16 columns' bitline paths put into VSSA falls to what the clamp and the footer carry away: the model finds the first row at which that balance turns negative and solves the step before it linearly. A balance already negative at VSSA = 0 gives 0 V (a footer that carries everything), and one that never turns negative within the sweep gives no VSSA, and the retention current is then not a number.
 
 ## Read margin
 
@@ -78,12 +81,10 @@ The file is given by the plusarg `+params=FILE`. Each line is `name = number` in
 | c_bitline | F | one bitline with its 16 cells | access: the extracted column's capacitors |
 | i_cell_read | A | bitline current of a cell being read, WL and BL at VDD | access: cell_read |
 | v_split | V | bitline split that the sense amplifier needs, five offset sigmas | access: sense_offset_sensitivity |
-| t_footer_on | s | CLK to VSSA below 20 mV from the sleep clamp voltage | not measured in CI (see Sleep parameters) |
-| t_header_on | s | CLK to VDDP within 5 % of VDD | not measured in CI |
-| i_cell_leak | A | VDD current of one cell at the settled sleep VSSA | not measured in CI |
-| i_column_leak | A | VDD current of one column's bitline paths (precharge, sense-amplifier inputs, write driver) in sleep | not measured in CI |
-| i_header_off | A | header off current with VDDP at 0 | not measured in CI |
-| i_always_on_leak | A | VDDC current of the sequencer, isolation gates and wordline clamps in sleep | not measured in CI |
+| t_footer_on | s | FTR 50 % to VSSA below 20 mV, from the sleep VSSA | access: footer_on |
+| t_header_on | s | HDR_B 50 % to VDDP within 1 % of its value two cycles later | access: header_on |
+| i_header_off | A | header off current with VDDP at 0 | access: sleep_sweep |
+| i_always_on_leak | A | VDDC current of the sequencer, switch drivers, isolation gates and wordline clamps in sleep | access: always_on |
 | margin_k | | k of equation 8 | access and model: margin_bench.characterise |
 | margin_a1 to margin_a5 | | a1 to a4 of equation 10, a5 for VSSA | access and model: margin_bench.characterise |
 | vth_p, vth_n, vth_ax | V | threshold magnitudes of pull-up, pull-down and access | access and model: margin_bench.characterise |
@@ -93,13 +94,13 @@ The file is given by the plusarg `+params=FILE`. Each line is `name = number` in
 
 The times, c_bitline, i_cell_read, v_split, margin_k and the thresholds and sigmas must be above zero, the leakage currents and vssa_read at least zero.
 
-A bench that does not run a parameter's deck writes the word `unmeasured` in place of its number, for the first twelve names only. The model then composes nothing from it, and says so once at time 0:
+A bench that does not run a parameter's deck writes the word `unmeasured` in place of its number, for the first ten names only. The model then composes nothing from it, and says so once at time 0:
 
 | Unmeasured | What the model does |
 |---|---|
 | any of t_decode_wordline to v_split | t_bitline, t_access_wordline and t_access_clock are not a number, sense_fail is unknown, and a read stops the simulation with `$fatal`; writes and the read-failure flag still work |
 | t_footer_on or t_header_on | a read is timed from its edge, as if the switches had settled, and t_wake is not a number |
-| i_cell_leak, i_column_leak or i_header_off | i_retention is not a number |
+| i_header_off | i_retention is not a number |
 | i_always_on_leak | i_always_on is not a number |
 
 A composed figure that is not a number prints as `nan`, so no reader can take it for zero. The read-failure flag's coefficients (margin_k to vssa_read) must always be numbers.
@@ -119,18 +120,31 @@ Anything else in the file stops the simulation with `$fatal` and a message that 
 | name missing | FILE has no line for NAME |
 | a read with an access parameter unmeasured | a read at T ns needs NAMES, which FILE marks unmeasured |
 
+## Sleep sweep file
+
+The sleep currents against VSSA are given by the plusarg `+sleep=FILE`, which the access bench writes from its sleep_sweep deck. Each line holds seven numbers in SI units, `#` starts a comment and blank lines are skipped. Without the plusarg the model has no sleep VSSA and its retention current is not a number.
+
+| Column | Content |
+|---:|---|
+| 1 | VSSA (V), 0 on the first row and rising from row to row |
+| 2, 3 | one bitcell's current from VDD (its bitlines' with it) and into VSSA |
+| 4, 5 | one column's bitline paths (precharge, write driver, sense amplifier): current from VDD and into VSSA, the second of either sign |
+| 6, 7 | the clamp's and the footer's current out of VSSA |
+
+A line that is not seven numbers, a first VSSA other than 0 or one that does not rise, a negative current other than column 5, fewer than two rows or more than 201, and a file that cannot be opened each stop the simulation with `$fatal` and a message that names the file and line.
+
 ## Benches
 
 Two command benches of signoff/dubhe.toml run the model at every corner. Each writes its parameter file, model.params, into its run folder; signoff runs each once per corner and supplies the corner's header (with the [spice] options, `klu method=gear itl4=100`, and any `.param` of a row's `at` conditions) and a netlist of the cells in the bench's `cell`. Benches share no results, so each measures what it uses itself.
 
 | Bench | Command | Simulates | Figures for rows |
 |---|---|---|---|
-| access | python3 model/access_bench.py | benches/access.sp on the whole macro, the block decks below, the model's read in Icarus | t_access_ns (read_access, access_crossing_hot_low), split_mv (sense_split), vssa_read_mv (read_vssa_peak), vddp_droop_pct (vddp_read_droop), model_error_pct (model_access) |
+| access | python3 model/access_bench.py | benches/access.sp on the whole macro, the block decks below, the model's wake, read and sleep currents in Icarus | t_access_ns (read_access, access_crossing_hot_low), split_mv (sense_split), vssa_read_mv (read_vssa_peak), vddp_droop_pct (vddp_read_droop), model_error_pct (model_access), model_wake_ns, model_retention_na, model_vssa_sleep_mv, model_always_on_na, t_footer_on_ns and t_header_on_ns (the model's rows and goals, see Sleep terms against the benches) |
 | model | python3 model/model_bench.py | the bitcell's margin fit, the model's read-failure flag in Icarus | floor_misses (model_floor) |
 
 ### Access bench
 
-model/access_bench.py runs, in order, the block decks of the model's read, the model in Icarus, and benches/access.sp, each in its run folder with the corner's header and netlist, and prints the access deck's figures with the model's error against them. The hand-written levels (array, decoder, isolation and top) are read from spice/ and written to levels.spice without spice/dubhe_column.sp, since the extracted column stands in its place. Its `cell` lists the leaves, the sequencer's netlist, the extracted column, and the kit cells that the decks and the hand-written levels instance directly. A failed deck, a missing figure, a failed measure or a model run that stops makes the bench exit with a message and no figures.
+model/access_bench.py runs, in order, the block decks of the model's read, the sleep decks (model/sleep_decks.py), the model in Icarus, and benches/access.sp, each in its run folder with the corner's header and netlist, and prints the access deck's figures with the model's error against them. The hand-written levels (array, decoder, isolation and top) are read from spice/ and written to levels.spice without spice/dubhe_column.sp, since the extracted column stands in its place. Its `cell` lists the leaves, the sequencer's netlist, the extracted column, and the kit cells that the decks and the hand-written levels instance directly. A failed deck, a missing figure, a failed measure or a model run that stops makes the bench exit with a message and no figures.
 
 | Deck | Circuit and stimulus | Measures, and the parameters they give |
 |---|---|---|
@@ -139,11 +153,17 @@ model/access_bench.py runs, in order, the block decks of the model's read, the m
 | thresholds, fit, ladder | margin_bench.characterise at the corner's supply | margin_k to body_n |
 | decode_wordline | clock buffer, timing block, isolation gates, write-data gate and decoder, with the 16 extracted columns, the power switch (header and footer on) and the Q pin loads; reads of word 15 (ones) and word 14 (zeros) at 20 ns and 40 ns | clock_to_wordline: CLK pin 50 % to WL 50 % (t_decode_wordline); wordline_to_sense: WL 50 % to SAE 50 % (t_sense_enable); the slower of the two reads each |
 | sense_output | the same array read through the decoder and isolation gates, whose inputs (AL, WLEN, PCHR, SAE) come from kit buffers. SAE's source leads WLEN's as the timing block's outputs did in decode_wordline, and the deck runs again if SAE lands more than 20 ps from t_sense_enable after WL | sense_to_output: SAE 50 % to the last of the 16 Q pins at 50 %, the slower read (t_sense_output); vssa_read_peak: VSSA's peak during both reads (vssa_read) |
+| sleep_sweep | one bitcell, one column's bitline paths (precharge, write driver and sense amplifier leaves) and the power switch, each in its sleep state (BL and BLB at VDD through the precharge, every wordline and control low, ISO at VDDC, VDDP at 0, HDR_B at VDDC, FTR low) on ammeters of its own, their VSSA nodes swept together from 0 to 0.8 V in 10 mV steps | the model's sleep sweep file (columns in Sleep sweep file); the footer by its device probe, found in the switch's netlist by its nets (gate FTR, drain VSSA), and the clamp as the rest of the switch's VSSA current; the header's current from VDD (i_header_off) |
+| vssa_charge | one extracted column from an operating point at the model's sleep VSSA, VSSA ramped to 0 in 2 ns with VDDP at 0 and ISO high, the cells in a checkerboard | the charge that leaves VSSA; 16 times it over the sleep VSSA is the footer deck's load |
+| vddp_charge | the clock buffer, the timing block, the decoder and the write clock's gate on one VDDP source, one extracted column and one write-data delay cell on another, both ramped from 0 to VDD in 2 ns with ISO high and VSSA at 0 | the charge from each source; the first plus 16 times the second, over VDD, is the header deck's load. The switch's own decoupling is not in it, since the header deck instances the switch |
+| footer_on | the power switch and the macro's footer driver (copied from dubhe_retain), its input rising through an sg13g2_buf_1 on VDDC as the sequencer's output does, VSSA on the charge of vssa_charge, started at the sleep VSSA, HDR_B high | footer_settle: FTR 50 % to VSSA below 20 mV (t_footer_on) |
+| header_on | the power switch with its decoupling and the macro's header driver, its input falling through an sg13g2_buf_1 on VDDC, VDDP on the charge of vddp_charge, started at 0, FTR high | header_settle: HDR_B 50 % to VDDP within 1 % of its value two cycles after the edge (t_header_on) |
+| always_on | the sequencer's netlist with RST_N released at 5 ns, PD high and CLK low, so that it sits in state 0; its four switch and isolation drivers, the power switch, the isolation gates, the decoder, the timing block's ISO input and one extracted column on VDDP at 0 and VSSA at the sleep VSSA | VDDC's current averaged over the last 5 ns of 20, plus fifteen times the current into the column's ISO pin (i_always_on_leak); the bench fails unless ISO is high and FTR low |
 | access | benches/access.sp less its title, its include of the top level and any `.param` that the header sets | the access deck's figures (below) |
 
 c_bitline is the sum of the extracted column's capacitors on BL, or on BLB where that is larger. The two read decks start from initial conditions, with every cell's state and the bitlines precharged, and carry breakpoints every 0.1 ns for their first 5 ns, without which ngspice once stopped with too small a time step on VDDP 2 ns into a read deck. The Q pin loads of the block decks scale with load_scale as the access deck's do. The decks follow the hand-written levels: the array and the column are instanced by port name from their .subckt lines, and the kit gates that make the array's write-data clock, ISO and ISO_B are copied from dubhe_retain (in the working tree of 2026-12-26 an sg13g2_or2_2 on CLK and WEN_I, and an sg13g2_buf_8 and an sg13g2_inv_2 on the sequencer's ISO_S, which the decks drive in its place).
 
-The model's testbench (model/model_bench_tb.sv) releases RST_N with PD high, lets PD fall, waits four cycles after READY, writes a5c3 into word 15 and reads it back at the corner's supply. The model's access time is the read's CLK to Q less t_decode_wordline, and it must equal the model's own t_access_wordline. The sleep parameters are written as unmeasured (see Sleep parameters), so the read is timed from its edge; the four idle cycles stand for the switches' settling, as they did when the switches' times were measured.
+The model runs twice in its testbench (model/model_bench_tb.sv). The first run has the sleep sweep file and t_footer_on, t_header_on, i_header_off and i_always_on_leak unmeasured, and gives the sleep VSSA that the charge, footer and always-on decks start from. The second has every parameter. The testbench releases RST_N with PD high, lets PD fall 0.1 ns after an edge, as the wake bench does, and offers a read at the fourth edge after it, the first that READY allows: the model's wake time runs from the PD fall to the end of that read. It then waits four cycles, writes a5c3 into word 15 and reads it back at the corner's supply. The model's access time is the read's CLK to Q less t_decode_wordline, and it must equal the model's own t_access_wordline.
 
 | Figure | Content |
 |---|---|
@@ -156,6 +176,10 @@ The model's testbench (model/model_bench_tb.sv) releases RST_N with PD high, let
 | model_access_ns | the model's read access from WL |
 | t_decode_wordline_ns to v_split_mv, model_vssa_read_mv | each block parameter, in the unit of its name |
 | sense_split_mv, sense_offset_sigma_mv, sense_offset_drawn_mv, sense_offset_undecided | the split at SAE in sense_output, the sense amplifier's offset sigma and drawn offset, and the searches' runs that left the latch undecided |
+| model_wake_ns, model_retention_na, model_always_on_na, model_vssa_sleep_mv | the model's wake time, VDD and VDDC sleep currents and sleep VSSA |
+| model_cell_leak_na, model_column_leak_na, model_clamp_na, model_footer_na | the model's terms at its sleep VSSA |
+| t_footer_on_ns, t_header_on_ns, i_header_off_na | the footer's and header's settling and the header's off current, as the parameter file gives them |
+| c_vssa_pf, c_vddp_pf, sleep_decks_s | the footer and header decks' loads, and the six sleep decks' run time together |
 | transistor_deck_s, run_s | the access deck's run time and the bench's |
 
 ### Access deck
@@ -184,9 +208,19 @@ model/model_bench.py fits the read-margin model with margin_bench.characterise a
 | vssa_read_mv | the VSSA that the floor is taken at |
 | run_s | the bench's run time |
 
-### Sleep parameters
+### Sleep terms against the benches
 
-No bench in CI measures the six sleep parameters. The whole-macro sleep and wake deck that did (about 285 s at tt, design note Bench run times) fed only the model's wake time and retention current, which no row reads, so it was left out with the bitcell leakage deck that depended on it. The wake and retention rows are judged on the transistors by the wake and retention benches. The last measured values, at tt, are those in tests/cases/model_typical.params, written by the model bench before this split (`signoff sim signoff/dubhe.toml model --corner tt`, 2026-12-26); the sequencer bench reads that file. model/model_bench.py of commit 7dfac6e holds that bench with its two decks (sleep_wake_deck and cell_leak_deck), for a run outside CI.
+The model's wake time is mostly whole clock cycles (4 T less the PD offset, plus the access), and its retention current moves little with a wrong VSSA, so neither figure shows a wrong sleep term. Each term is compared instead with the figure of the whole-macro bench in the same sign-off run, through project rows (reported, not bounded) and goals in signoff/dubhe.toml:
+
+| Goal | Model's row | Bench's row | Bound |
+|---|---|---|---|
+| model_sleep_vssa_error_mv | model_sleep_vssa (access.model_vssa_sleep_mv, ff) | retention_sleep_vssa (retention.vssa_mv, ff) | at most 20 mV apart |
+| model_retention_error_pct | model_retention_ff (access.model_retention_na, ff) | retention_current (retention.i_retention_na, ff) | within 15 % |
+| model_always_on_error_pct | model_always_on_ff (access.model_always_on_na, ff) | sequencer_leakage (retention.i_sequencer_na, ff) | within 15 % |
+| model_footer_error_pct | model_footer_settle (access.t_footer_on_ns, ss) | wake_footer_settle (wake.t_footer_settle_ns, ss) | within 20 % |
+| model_header_error_pct | model_header_settle (access.t_header_on_ns, ss) | wake_header_settle (wake.t_header_settle_ns, ss) | within 20 % |
+
+The wake bench takes the footer's settling from FTR 50 % to VSSA below 20 mV and the header's from HDR_B 50 % to VDDP within 1 % of its value at the first read's edge, the definitions of t_footer_on and t_header_on. The rows model_wake_time and model_retention print the model's wake time and retention current at every corner.
 
 ### Results
 
@@ -226,15 +260,17 @@ Icarus 13 refuses the sequencer's RTL, because it requires an explicit cast for 
 ```
 yosys -q -p "read_slang rtl/dubhe_sequencer.sv; proc; opt_clean; write_verilog -noattr build/dubhe_sequencer.v"
 iverilog -g2012 -s model_tb -o build/model_tb.vvp tests/model_tb.sv rtl/dubhe_retain_model.sv build/dubhe_sequencer.v
-vvp -n build/model_tb.vvp +params=tests/cases/model_round.params
+vvp -n build/model_tb.vvp +params=tests/cases/model_round.params +sleep=tests/cases/model_round.sleep
 ```
 
-`python3 -m pytest -q tests/test_model.py` runs the model's tests (42 cases, about 25 s):
+`python3 -m pytest -q tests/test_model.py` runs the model's tests (63 cases, about 35 s):
 
 | Test | What it checks |
 |---|---|
-| the round case by hand | access, wake and retention of tests/cases/model_round.params against hand figures (CLK to Q 3.4 ns, WL to Q 2.4 ns, wake 83.3 ns, retention 37.6 nA), Q unknown from the edge, Q 0 in sleep |
-| each term | each of the twelve block parameters changed alone, with the figures that it must move and one that it must not |
+| the round case by hand | access, wake and retention of tests/cases/model_round.params and model_round.sleep against hand figures (CLK to Q 3.4 ns, WL to Q 2.4 ns, wake 83.3 ns, sleep VSSA 256 mV, retention 37.6 nA), Q unknown from the edge, Q 0 in sleep |
+| each term | each of the ten block parameters changed alone, with the figures that it must move and one that it must not |
+| each sleep sweep | each current column of the sleep file scaled or offset alone: the VSSA and retention current by hand, a footer that carries everything (VSSA 0), a clamp that carries nothing (no VSSA, retention not a number), a negative paths current, and no sleep file |
+| bad sleep files | six, numbers and columns wrong, VSSA not starting at 0 or not rising, a negative clamp current and a single row; and a missing file |
 | wake against the clock | a 30 ns period and PD falling 5 ns after the edge |
 | sense failure | a bitline time of 1.95 ns and 2.05 ns against SAE at 2 ns |
 | margin against margin.py | mean, sigma and mean minus 4 sigma at 0.9, 1.2 and 1.32 V, for margin_model's fit at tt and for wide sigmas |
@@ -257,13 +293,24 @@ vvp -n build/model_tb.vvp +params=tests/cases/model_round.params
 | the access deck as run | the title, include and end left out, the header's load_scale taking the deck's place, one include of the macro required |
 | the access deck's measures | its control section on ngspice sources with the deck's node names: t_access_ns, split_mv, wl_to_sae_ns, vssa_read_mv, vddp_min_mv and vddp_droop_pct by hand, with the worse read first and then second and a larger VSSA peak and VDDP dip in the write's cycle that must not count; a Q that never falls fails the deck |
 
+`python3 -m pytest -q tests/test_sleep_decks.py` runs the sleep decks' own tests (29 cases, about 2 s):
+
+| Test | What it checks |
+|---|---|
+| the switch's devices | the footer and header found by their nets, a thick-oxide footer probed by its own model, a switch without either refused |
+| the sweep deck | on stub leaves of resistors with currents known by hand, and a switch of kit devices beside resistors: each column's sign and size, the clamp as the rest of the switch's VSSA current, the header's off current |
+| the sweep's file | rows and header read back, a rounding below zero taken as zero, a negative paths current kept, a current into its supply, a missing row or number, other columns, a garbled or missing file and a header current of zero refused |
+| the always-on current | fifteen more columns' ISO current added by hand, and a sequencer that is not asleep refused |
+| the switch decks' and the wake bench's measures | their control sections on ngspice sources: footer and header settling by hand at two values each, the wake bench's footer and header settling at two pairs of values |
+
 tests/test_bench_nodes.py checks that every node the access deck names exists in the simulated netlist, that row 15 is the row farthest from the sense amplifier in the layout script, that the deck reads ffff and then 0000 at word 15 with every cell's state set, and that every input changes 0.3 ns after an edge.
 
 ## Parameter files in tests/cases
 
 | File | Use |
 |---|---|
-| model_typical.params | typical figures for the sequencer bench, a copy of the parameter file that the model bench wrote at tt before this split (`signoff sim signoff/dubhe.toml model --corner tt`, 2026-12-26), since the sequencer bench takes no results from the other benches |
+| model_typical.params | typical figures for the sequencer bench, a copy of the parameter file that the access bench wrote at tt (`signoff sim signoff/dubhe.toml access --corner tt`, 2026-12-27), since the sequencer bench takes no results from the other benches |
+| model_round.sleep | round sleep sweeps for the known-answer tests: 0.1 nA a cell from VDD into VSSA, 0.5 nA a column's paths from VDD, a clamp of 100 nA per volt and no footer current |
 | model_round.params | round figures for the known-answer tests, with margin_model's fit at tt |
 | model_wide_sigma.params | the round figures with wider sigmas and a stronger access device, so that the floor is a zero of the margin |
 | model_garbled, model_no_equals, model_unknown_name, model_duplicate_name, model_negative, model_missing_name | files that must stop the model |
@@ -271,6 +318,6 @@ tests/test_bench_nodes.py checks that every node the access deck names exists in
 
 ## Limits
 
-The delays and currents are the block figures at the corner's supply, and VDD moves only the read-margin flag. A read taken before VSSA and VDDP have settled is delayed until they have, not judged for margin, and with the switches' times unmeasured, as in CI, it is not delayed at all. Active supply current and write failures are not modelled. The model's wake time and retention current are not computed in CI (see Sleep parameters).
+The delays and currents are the block figures at the corner's supply, and VDD moves only the read-margin flag. A read taken before VSSA and VDDP have settled is delayed until they have, not judged for margin, and with the switches' times unmeasured, as in CI, it is not delayed at all. Active supply current and write failures are not modelled. The sleep currents are those of the sweeps' leaves at the corner's temperature (schematic bitcell and bitline paths, not the extracted column), and the footer's and header's loads are the charge of the extracted column and the periphery taken as one linear capacitance each.
 
 The access bench's c_bitline holds only the extracted wire capacitance, not the access devices' junctions or the sense amplifier's and precharge's devices, so t_bitline is short by their share. It feeds only the sense-failure flag, which the split at SAE (about 1.17 V at tt against the 26 mV needed) leaves far from firing.
