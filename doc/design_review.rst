@@ -311,3 +311,75 @@ func run at ss that stopped.
        and FTR come through sg13g2_buf_8, inv_2, buf_4 and buf_8 on VDDC.
      - func and wake at ss with the flow's netlist; the column's DRC and LVS
        with the new port.
+
+Review of the landed sign-off
+-----------------------------
+
+A clean-clone CI run of the landed sign-off was read with the pending list, both
+configurations, the planted faults and their notes, and the wake and retention
+runs' logs and waveforms at ss and ff. D3, a lever on the whole macro's sleep
+current rather than a miss, is taken up with the sleep-current work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The pending row for the layout fault said that the sign-off cannot plant
+       one, since a slip that changes connectivity gives no figure. A fault may
+       name any check, and the column's configuration has an lvs check.
+     - medium
+     - The layout fault layout_reset_via_missing (one via2 of the write-data
+       latch's reset stack left out, so RESET_B floats under the ISO_B line) is
+       entered in signoff/dubhe_column.toml with build "make layout" and fails
+       "lvs"; the pending row is gone.
+     - The fault entry in signoff/dubhe_column.toml in CI; design note Planted
+       faults.
+   * - D2
+     - The model's wake time and retention current were not computed in CI,
+       because the decks that measured their parameters slept the whole macro.
+     - high
+     - Block decks of a few seconds each in the access bench (model/sleep_decks.py):
+       DC sweeps of one bitcell, one column's bitline paths and the power switch
+       against VSSA, from which the model solves the sleep VSSA; the charge on
+       VSSA and VDDP from the extracted column and the periphery's netlists; the
+       footer and header settling into that charge; the VDDC cells asleep. Each
+       term is compared with the bench of the same run (design review C3): VSSA
+       within 20 mV and the retention current within 15 % of the retention
+       bench at ff, the footer's and header's settling within 20 % of the wake
+       bench's at ss.
+     - The model's rows and the goals model_sleep_vssa_error_mv,
+       model_retention_error_pct, model_always_on_error_pct,
+       model_footer_error_pct and model_header_error_pct in CI.
+   * - D4
+     - The datasheet's characteristics and its own runs predated the write-data
+       latches' reset by ISO_B and the switch drivers, and the access plot had
+       not been redrawn.
+     - medium
+     - The datasheet's characteristics, results and plots are taken again from
+       the final CI run's folders, each figure with its run named.
+     - The datasheet's Runs table.
+   * - D5
+     - The wake crossing at sf started after every other row and ran alone for
+       its last 14 minutes, and func was half of all the work with its
+       time-step grid.
+     - medium
+     - func and wake run without the grid (every corner ran through, failure
+       note Wake at ss stops with the flow's sequencer netlist). Runs start in
+       the order of the rows that need them, the locked file's first (found by a
+       trial configuration of three short benches), so the crossing rows open
+       the project's own rows.
+     - doc/run_times.md from the final CI run.
+   * - D6
+     - make sim on a fresh clone netlisted the leaves and stopped, since the
+       target depended on the netlists and not on the drawn column that the
+       configuration names.
+     - medium
+     - make sim builds the netlists and the layout before its run; the README
+       gives its run time.
+     - make sim on a fresh clone with an empty HOME (README, Commands).

@@ -98,7 +98,7 @@ The tools come with the machine image: ngspice, xschem, Magic, Yosys with read_s
 
 | Command | What it does |
 |---|---|
-| `make sim` | netlists the leaves and runs the typical function bench, `signoff sim signoff/dubhe.toml func --corner tt` |
+| `make sim` | netlists the leaves, draws the column and runs the typical function bench on the extracted column, `signoff sim signoff/dubhe.toml func --corner tt`: one ngspice run on one core, about 40 minutes, whose last lines give bits_correct and the two settle flags; its deck and log are in build/signoff/dubhe/spec/func/tt/ and its table in build/signoff/dubhe/spec/table.md |
 | `make check` | the tests: rebuilds the netlists and the layout, compares the generated files, runs the tests, prints signoff/pending and runs `signoff run` whole on signoff/dubhe_column.toml and then on signoff/dubhe.toml, each with every core |
 | `make flow` | takes the sequencer through the stock OpenROAD flow in build/flow and prints its slack and route violations |
 | `make sequencer-reset` | runs the flow again and the Icarus reset test on its final netlist |

@@ -1,15 +1,16 @@
 # Planted faults
 
-A planted fault is a designer's slip, kept as a patch in tests/faults/ and applied by the sign-off to a copy of the project. Each entry in signoff/dubhe.toml names the row that must catch it, and each was run against that row before it was entered. The faults of the specification that are not entered yet stand in signoff/pending.
+A planted fault is a designer's slip, kept as a patch in tests/faults/ and applied by the sign-off to a copy of the project. Each entry names the check that must catch it, a row of signoff/dubhe.toml or the drawn column's lvs check in signoff/dubhe_column.toml, and each was run against that check before it was entered.
 
 ## Entered
 
 | Fault | Patch | Row | Measured before entry |
 |---|---|---|---|
 | The VDDP discharge device's gate is wired to FTR instead of HDR_B, so it pulls on VDDP against the header whenever the macro is active | discharge_gate_on_footer.patch | read_current (at most 50 uA, tt) | 150.3 uA at tt (`signoff sim signoff/dubhe.toml read_power --corner tt` on a patched copy, 2026-12-25) |
-| Every column's VSSA port wired to VSS in the array's netlist, the circuit that the column's VSSA strap joined to VSS in the layout would make; it stands in for the layout fault | array_vssa_to_vss.patch | retention_current (at most 120 nA, ff) | 213.2 nA at ff (`signoff sim signoff/dubhe.toml retention --corner ff` on a patched copy, 2026-12-25) |
+| Every column's VSSA port wired to VSS in the array's netlist, the circuit that the column's VSSA strap joined to VSS in the layout would make | array_vssa_to_vss.patch | retention_current (at most 120 nA, ff) | 213.2 nA at ff (`signoff sim signoff/dubhe.toml retention --corner ff` on a patched copy, 2026-12-25) |
 | The sequencer's header and footer decodes swapped, so wake turns the header on while the footer is still off and power-down turns the footer off before the header | sequencer_header_before_footer.patch | sequencer_bench (at most 0 failures) | 12171 failures, 7298 of them in the switch order and 4873 against the state table (`signoff sim signoff/dubhe.toml sequencer` on a patched clone of commit 73b9b0c, 2026-12-26) |
 | The footer's width typed as 400 um instead of 40 um, so its off current in sleep pulls VSSA nearly to VSS and the cells lose their source bias; it moves the model's i_cell_leak and i_column_leak (below) | footer_width_tenfold.patch | retention_current (at most 120 nA, ff) | 164.67 nA at ff, 53.55 nA without it (`signoff sim signoff/dubhe.toml retention --corner ff` on patched and clean copies of the working tree of 2026-12-26) |
+| The write driver's reset stack drawn without its via2 at (1.995, 6.47), so the latch's RESET_B stops on its metal2 pad under the ISO_B line and floats (layout/dubhe_column.tcl) | layout_reset_via_missing.patch, build `make layout` | lvs of the drawn column (signoff/dubhe_column.toml) | "caught by lvs:dubhe_column: 92 nets in the layout, 91 in the schematic; in the layout, port ISO_B lacks 1 sg13_lv_nmos gate, 1 sg13_lv_pmos gate", in 5 s (`signoff run signoff/dubhe_column.toml --only faults -j 1` on a copy of commit e8d77c6 with the entry added, 2026-12-27) |
 
 ## The circuit fault that moves a figure of the model
 
@@ -51,4 +52,4 @@ Other slips in the power switch, run the same way at ff (retention bench; model 
 | The bitcell's VSSA via placed under the VSS strap, so that the pull-down sources sit on VSS while the VSSA port stays on the write drivers | No figure. The layout no longer matches the schematic, so the extracted netlist keeps Magic's own net names, ngspice reports every .ic on a cell's storage node as a non-existent node, and the run gives no value | `signoff sim signoff/dubhe.toml retention --corner ff` on a patched copy, 2026-12-25 |
 | The bitcell's pull-up gates drawn at the minimum length of 0.13 um instead of 0.5 um | No figure. `signoff extract` refuses the column because the sizes differ from the schematic | `signoff extract signoff/dubhe_column.toml dubhe_column` on a patched copy, 2026-12-25 |
 
-The sign-off simulates a drawn column only when it matches its schematic, so a layout slip that changes connectivity or a device size is caught by LVS and gives no figure. A layout fault for a row must therefore leave the netlist matching and act through what LVS does not compare (wiring capacitance, junction areas), with enough effect to cross a limit. None was found in this round, so the layout fault stays in signoff/pending with a reason that starts with 'tool:', and the array fault above stands in for it.
+The sign-off simulates a drawn column only when it matches its schematic, so a layout slip that changes connectivity or a device size gives no figure to a row, as the runs above show. Such a slip is caught by the column's lvs check instead, and a [[fault]] entry may name that check, so the layout fault layout_reset_via_missing is entered in signoff/dubhe_column.toml with `fails = "lvs"`. The circuit fault array_vssa_to_vss stays as a fault of its own.
