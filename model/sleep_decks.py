@@ -310,6 +310,12 @@ def always_on_current(vddc_na, column_iso_na, iso_mv, ftr_mv, vdd):
     return total * 1e-9
 
 
+def footer_settling(footer_on_ns):
+    """t_footer_on (s): a footer that takes VSSA below 20 mV before FTR reaches half the supply, from a sleep VSSA
+    already near 20 mV, has settled by then."""
+    return max(footer_on_ns, 0.0) * 1e-9
+
+
 def sleep_vssa(figures):
     value = float(figures.get("vssa_sleep_mv", "nan"))
     if not value == value or not value > 0:
@@ -347,7 +353,7 @@ def sleep_parameters(folder, header, netlist, levels, vdd, corner, switch, first
     always_on = run_deck(folder, "always_on", "* model: always-on cells in sleep", always_on_deck(vssa), header,
                          netlist, levels)
 
-    values = {"t_footer_on": need(footer, ["footer_on_ns"], "footer_on")[0] * 1e-9,
+    values = {"t_footer_on": footer_settling(need(footer, ["footer_on_ns"], "footer_on")[0]),
               "t_header_on": need(header_on, ["header_on_ns"], "header_on")[0] * 1e-9,
               "i_header_off": header_off,
               "i_always_on_leak": always_on_current(*need(always_on, ["vddc_na", "column_iso_na", "iso_mv", "ftr_mv"],

@@ -194,6 +194,11 @@ def test_always_on_current_needs_the_sleep_state(iso_mv, ftr_mv):
         sleep_decks.always_on_current(290.0, 0.3, iso_mv, ftr_mv, VDD)
 
 
+@pytest.mark.parametrize("footer_on_ns, expected", [(0.15, 0.15e-9), (-0.03, 0.0)])
+def test_footer_settled_before_ftr_takes_no_time(footer_on_ns, expected):
+    assert sleep_decks.footer_settling(footer_on_ns) == pytest.approx(expected, abs=1e-15)
+
+
 @pytest.mark.parametrize("printed", ["nan", "0.000000000", None])
 def test_model_without_a_sleep_vssa_fails(printed):
     figures = {} if printed is None else {"vssa_sleep_mv": printed}

@@ -156,7 +156,7 @@ model/access_bench.py runs, in order, the block decks of the model's read, the s
 | sleep_sweep | one bitcell, one column's bitline paths (precharge, write driver and sense amplifier leaves) and the power switch, each in its sleep state (BL and BLB at VDD through the precharge, every wordline and control low, ISO at VDDC, VDDP at 0, HDR_B at VDDC, FTR low) on ammeters of its own, their VSSA nodes swept together from 0 to 0.8 V in 10 mV steps | the model's sleep sweep file (columns in Sleep sweep file); the footer by its device probe, found in the switch's netlist by its nets (gate FTR, drain VSSA), and the clamp as the rest of the switch's VSSA current; the header's current from VDD (i_header_off) |
 | vssa_charge | one extracted column from an operating point at the model's sleep VSSA, VSSA ramped to 0 in 2 ns with VDDP at 0 and ISO high, the cells in a checkerboard | the charge that leaves VSSA; 16 times it over the sleep VSSA is the footer deck's load |
 | vddp_charge | the clock buffer, the timing block, the decoder and the write clock's gate on one VDDP source, one extracted column and one write-data delay cell on another, both ramped from 0 to VDD in 2 ns with ISO high and VSSA at 0 | the charge from each source; the first plus 16 times the second, over VDD, is the header deck's load. The switch's own decoupling is not in it, since the header deck instances the switch |
-| footer_on | the power switch and the macro's footer driver (copied from dubhe_retain), its input rising through an sg13g2_buf_1 on VDDC as the sequencer's output does, VSSA on the charge of vssa_charge, started at the sleep VSSA, HDR_B high | footer_settle: FTR 50 % to VSSA below 20 mV (t_footer_on) |
+| footer_on | the power switch and the macro's footer driver (copied from dubhe_retain), its input rising through an sg13g2_buf_1 on VDDC as the sequencer's output does, VSSA on the charge of vssa_charge, started at the sleep VSSA, HDR_B high | footer_settle: FTR 50 % to VSSA below 20 mV (t_footer_on); a footer that takes VSSA there before FTR's 50 % point, from a sleep VSSA just above 20 mV, gives 0 |
 | header_on | the power switch with its decoupling and the macro's header driver, its input falling through an sg13g2_buf_1 on VDDC, VDDP on the charge of vddp_charge, started at 0, FTR high | header_settle: HDR_B 50 % to VDDP within 1 % of its value two cycles after the edge (t_header_on) |
 | always_on | the sequencer's netlist with RST_N released at 5 ns, PD high and CLK low, so that it sits in state 0; its four switch and isolation drivers, the power switch, the isolation gates, the decoder, the timing block's ISO input and one extracted column on VDDP at 0 and VSSA at the sleep VSSA | VDDC's current averaged over the last 5 ns of 20, plus fifteen times the current into the column's ISO pin (i_always_on_leak); the bench fails unless ISO is high and FTR low |
 | access | benches/access.sp less its title, its include of the top level and any `.param` that the header sets | the access deck's figures (below) |
@@ -293,14 +293,14 @@ vvp -n build/model_tb.vvp +params=tests/cases/model_round.params +sleep=tests/ca
 | the access deck as run | the title, include and end left out, the header's load_scale taking the deck's place, one include of the macro required |
 | the access deck's measures | its control section on ngspice sources with the deck's node names: t_access_ns, split_mv, wl_to_sae_ns, vssa_read_mv, vddp_min_mv and vddp_droop_pct by hand, with the worse read first and then second and a larger VSSA peak and VDDP dip in the write's cycle that must not count; a Q that never falls fails the deck |
 
-`python3 -m pytest -q tests/test_sleep_decks.py` runs the sleep decks' own tests (29 cases, about 2 s):
+`python3 -m pytest -q tests/test_sleep_decks.py` runs the sleep decks' own tests (31 cases, about 2 s):
 
 | Test | What it checks |
 |---|---|
 | the switch's devices | the footer and header found by their nets, a thick-oxide footer probed by its own model, a switch without either refused |
 | the sweep deck | on stub leaves of resistors with currents known by hand, and a switch of kit devices beside resistors: each column's sign and size, the clamp as the rest of the switch's VSSA current, the header's off current |
 | the sweep's file | rows and header read back, a rounding below zero taken as zero, a negative paths current kept, a current into its supply, a missing row or number, other columns, a garbled or missing file and a header current of zero refused |
-| the always-on current | fifteen more columns' ISO current added by hand, and a sequencer that is not asleep refused |
+| the always-on current and the footer's time | fifteen more columns' ISO current added by hand, and a sequencer that is not asleep refused; a footer settled before FTR's 50 % point taken as 0 |
 | the switch decks' and the wake bench's measures | their control sections on ngspice sources: footer and header settling by hand at two values each, the wake bench's footer and header settling at two pairs of values |
 
 tests/test_bench_nodes.py checks that every node the access deck names exists in the simulated netlist, that row 15 is the row farthest from the sense amplifier in the layout script, that the deck reads ffff and then 0000 at word 15 with every cell's state set, and that every input changes 0.3 ns after an edge.
