@@ -373,8 +373,10 @@ current rather than a miss, is taken up with the sleep-current work.
        note Wake at ss stops with the flow's sequencer netlist). Runs start in
        the order of the rows that need them, the locked file's first (found by a
        trial configuration of three short benches), so the crossing rows open
-       the project's own rows.
-     - doc/run_times.md from the final CI run.
+       the project's own rows. They still start after every locked row's runs,
+       since the project cannot move a locked row.
+     - doc/run_times.md from the CI run of fb7d716: func 38.8 minutes at most
+       against 57.7, the crossings last for 7 minutes, CI 66.2 minutes.
    * - D6
      - make sim on a fresh clone netlisted the leaves and stopped, since the
        target depended on the netlists and not on the drawn column that the

@@ -44,7 +44,7 @@ The leaf cells are xschem schematics in xschem/. Everything above them is hand-w
 
 ## Results
 
-Every figure below comes from one CI run: .ci/run on a clean clone of commit db21890, 2026-12-26, which ended with SIGNOFF PASS for signoff/dubhe_column.toml and signoff/dubhe.toml in 94.7 minutes on 8 cores (design note Bench run times). "Extracted" means the whole macro with its sixteen columns simulated from the drawn column's extracted netlist and the rest from the schematics; "schematic" means the bitcell's schematic alone.
+Every figure below comes from one CI run: .ci/run on a clean clone of commit fb7d716, 2026-12-27, with an empty HOME, which ended with SIGNOFF PASS for signoff/dubhe_column.toml and signoff/dubhe.toml in 66.2 minutes on 8 cores (design note Bench run times). Later commits change documents only. "Extracted" means the whole macro with its sixteen columns simulated from the drawn column's extracted netlist and the rest from the schematics; "schematic" means the bitcell's schematic alone, or with the power switch for the hold margin.
 
 | Row | Limit | Worst figure | At | Source | Status |
 |---|---|---:|---|---|---|
@@ -58,7 +58,7 @@ Every figure below comes from one CI run: .ci/run on a clean clone of commit db2
 | Retention current | at most 120 nA | 53.55 nA | ff | extracted | met |
 | Retention current (stretch) | at most 80 nA | 53.55 nA | ff | extracted | met |
 | Sequencer and isolation current on VDDC (reported) | none | 295.96 nA | ff | extracted | reported |
-| Wake request to first valid read | at most 100 ns | 83.19 ns | ss | extracted | met |
+| Wake request to first valid read | at most 100 ns | 83.23 ns | ss | extracted | met |
 | Supply current, continuous reads at 10 MHz | at most 50 uA | 33.05 uA | tt | extracted | met |
 | Sense-amplifier offset sigma (30 samples) | at most 12 mV | 6.88 mV | ff | extracted | met |
 | Reset release to READY after a supply ramp | at most 100 ns | 60.84 ns | ss | extracted | met |
@@ -74,9 +74,20 @@ Every figure below comes from one CI run: .ci/run on a clean clone of commit db2
 | Sequencer detailed-route violations | at most 0 | 0 | final database | flow | met |
 | Extracted column written and read alone (signoff/dubhe_column.toml) | at least 32 bits | 32 | all five corners | extracted | met |
 
-The column's DRC (the kit's decks) has no violation and its LVS matches. The project's configuration adds rows of its own:
+The column's DRC (the kit's decks) has no violation and its LVS matches. The real-number model computes its wake time and retention current at every corner from the access bench's block decks, beside the transistors' figures:
 
-| Own row | Limit | Worst figure | At | Source | Status |
+| Figure | Transistors | Model | At |
+|---|---:|---:|---|
+| Wake request to first valid read | 83.23 ns (wake bench) | 83.28 ns, 81.47 to 83.28 ns over the five corners | ss |
+| Retention current at the VDD pin | 53.55 nA (retention bench) | 54.54 nA, 0.117 to 54.54 nA over the five corners | ff |
+| Settled sleep VSSA | 412.5 mV (retention bench) | 413.8 mV | ff |
+| VDDC current in sleep | 295.96 nA (retention bench) | 297.4 nA | ff |
+| Footer turn-on, FTR 50 % to VSSA below 20 mV | 0.171 ns (wake bench) | 0.149 ns | ss |
+| Header turn-on, HDR_B 50 % to VDDP within 1 % of final | 15.42 ns (wake bench) | 14.73 ns | ss |
+
+The project's configuration adds rows and goals of its own:
+
+| Own row or goal | Limit | Worst figure | At | Source | Status |
 |---|---|---:|---|---|---|
 | Sleep settled before each wake in func, before wake, before the retention measurement and before the hold margin | flag 1 | 1 | every run | extracted, schematic for the hold margin | met |
 | VSSA peak during a read of all 16 columns, the VSSA at which read_margin runs | at most 25 mV | 16.76 mV | ff | extracted | met |
@@ -86,9 +97,14 @@ The column's DRC (the kit's decks) has no violation and its LVS matches. The pro
 | Margin model mean and sigma at the floor | at most 10 % and 20 % | 1.13 % and 18.53 % | fs and ss | model against schematic | met |
 | Margin model mean and sigma at 0.8 VDD | at most 10 % and 20 % | 0.65 % and 6.00 % | tt and fs | model against schematic | met |
 | Read access at ss, 1.08 V, 70 C, output loads 30 % light | at most 4 ns | 2.1983 ns | ss | extracted | met |
-| Wake at sf, 1.08 V, 70 C | at most 100 ns | 82.61 ns | sf | extracted | met |
+| Wake at sf, 1.08 V, 70 C | at most 100 ns | 82.63 ns | sf | extracted | met |
+| Model's sleep VSSA against the retention bench's (goal) | at most 20 mV | 1.27 mV | ff | model against extracted | met |
+| Model's retention current against the retention row (goal) | at most 15 % | 1.86 % | ff | model against extracted | met |
+| Model's VDDC current against the retention bench's (goal) | at most 15 % | 0.48 % | ff | model against extracted | met |
+| Model's footer settling against the wake bench's (goal) | at most 20 % | 12.87 % | ss | model against extracted | met |
+| Model's header settling against the wake bench's (goal) | at most 20 % | 4.47 % | ss | model against extracted | met |
 
-The four planted faults each failed their row in the same run: the footer typed ten times too wide (retention 164.67 nA), every column's VSSA joined to VSS (213.16 nA), the VDDP discharge gated by FTR (read current 149.07 uA) and the sequencer's header and footer swapped (12171 failures). The layout fault stands in signoff/pending with a reason that starts with 'tool:', and the model's wake and retention parameters, which no block simulation in CI measures, are listed there too (design note Real-number model).
+The five planted faults each failed their check in the same run: the write-data latch's reset via left out of the drawn column (lvs of dubhe_column: "port ISO_B lacks 1 sg13_lv_nmos gate, 1 sg13_lv_pmos gate"), the footer typed ten times too wide (retention 164.67 nA), every column's VSSA joined to VSS (213.16 nA), the VDDP discharge gated by FTR (read current 149.07 uA) and the sequencer's header and footer swapped (12171 failures). signoff/pending is empty.
 
 The datasheet in doc/ describes operation, timing and the sleep operating point, gives the characteristics at the corners with the run behind each figure, and carries plots drawn from sign-off run folders by `make plots`.
 
@@ -98,7 +114,7 @@ The tools come with the machine image: ngspice, xschem, Magic, Yosys with read_s
 
 | Command | What it does |
 |---|---|
-| `make sim` | netlists the leaves, draws the column and runs the typical function bench on the extracted column, `signoff sim signoff/dubhe.toml func --corner tt`: one ngspice run on one core, about 40 minutes, whose last lines give bits_correct and the two settle flags; its deck and log are in build/signoff/dubhe/spec/func/tt/ and its table in build/signoff/dubhe/spec/table.md |
+| `make sim` | netlists the leaves, draws the column and runs the typical function bench on the extracted column, `signoff sim signoff/dubhe.toml func --corner tt`: one ngspice run on one core, about 40 minutes (37.9 minutes on a fresh clone of commit 9201b8c with an empty HOME, 2026-12-27, beside seven to ten other simulations on 8 cores), whose last lines give bits_correct and the two settle flags; its deck and log are in build/signoff/dubhe.sim.func/spec/func/tt/ and its table in build/signoff/dubhe.sim.func/spec/table.md |
 | `make check` | the tests: rebuilds the netlists and the layout, compares the generated files, runs the tests, prints signoff/pending and runs `signoff run` whole on signoff/dubhe_column.toml and then on signoff/dubhe.toml, each with every core |
 | `make flow` | takes the sequencer through the stock OpenROAD flow in build/flow and prints its slack and route violations |
 | `make sequencer-reset` | runs the flow again and the Icarus reset test on its final netlist |
@@ -118,7 +134,7 @@ The tools come with the machine image: ngspice, xschem, Magic, Yosys with read_s
 | rtl/ | sequencer, the script that writes its netlist from the flow, the generated netlist, and the macro's real-number model (design note Real-number model) |
 | flow/ | the sequencer's OpenROAD flow: configuration, constraints, run and report scripts, and the reset test |
 | benches/ | ngspice decks, most typed out by benches/stimulus.py |
-| model/ | read-margin model, its command bench and tests |
+| model/ | read-margin model, the access bench with the real-number model's block and sleep decks, the floor check, and their tests |
 | sim/ | studies outside CI |
 | signoff/ | sign-off configurations (the macro, and the drawn column), the copies of the locked limits, and the pending list |
 | tests/ | tests, with inputs in tests/cases and planted faults in tests/faults |

@@ -224,32 +224,55 @@ The wake bench takes the footer's settling from FTR 50 % to VSSA below 20 mV and
 
 ### Results
 
-`signoff sim signoff/dubhe.toml access --corner tt -j 1` and `signoff sim signoff/dubhe.toml access --corner ss -j 1`, working tree of 2026-12-26, on the extracted column. With `--corner`, each also ran the conditions of row access_crossing_hot_low (1.08 V, 70 C, output loads 0.7) at its corner. The other corners have not been run.
+`signoff sim signoff/dubhe.toml access --corner C -j 1` for C in tt, ss and ff, on the working tree of commit 1a9fdde (the circuits and benches of every later commit), on the extracted column, 2026-12-27. With `--corner`, each also ran the conditions of row access_crossing_hot_low (1.08 V, 70 C, output loads 0.7) at its corner. Six to ten other simulations shared the eight cores throughout, so the run times are those of a loaded machine. sf and fs were not run by hand; the CI run gives them.
 
-| Figure | tt | tt, 1.08 V, 70 C, loads 0.7 | ss | ss, 1.08 V, 70 C, loads 0.7 |
-|---|---:|---:|---:|---:|
-| t_access_ns | 1.3533 | 1.7542 | 2.0985 | 2.1983 |
-| model_access_ns | 1.3830 | 1.7725 | 2.1497 | 2.1924 |
-| model_error_pct | 2.20 | 1.05 | 2.44 | 0.27 |
-| split_mv | 1167.5 | 1047.8 | 1030.4 | 1044.1 |
-| wl_to_sae_ns | 0.758 | 0.965 | 1.029 | 1.143 |
-| vssa_read_mv | 11.83 | 10.90 | 8.29 | 8.85 |
-| vddp_min_mv | 1105.3 | 996.3 | 1002.0 | 999.0 |
-| vddp_droop_pct | 7.89 | 7.75 | 7.22 | 7.50 |
-| t_decode_wordline_ns | 0.760 | 0.973 | 1.235 | 1.231 |
-| t_sense_enable_ns | 0.749 | 0.956 | 1.040 | 1.131 |
-| t_sense_output_ns | 0.634 | 0.816 | 1.109 | 1.061 |
-| c_bitline_ff | 9.16 | 9.16 | 9.16 | 9.16 |
-| i_cell_read_ua | 53.8 | 38.2 | 29.7 | 29.0 |
-| v_split_mv | 26.0 | 25.1 | 21.1 | 23.4 |
-| model_vssa_read_mv | 11.98 | 11.02 | 8.34 | 9.01 |
-| sense_offset_sigma_mv | 4.65 | 4.55 | 3.84 | 4.24 |
-| sense_offset_drawn_mv | -2.78 | -2.39 | -1.90 | -2.20 |
-| sense_offset_undecided | 0 | 0 | 1 | 0 |
-| transistor_deck_s | 261 | 288 | 307 | 289 |
-| run_s | 499 | 494 | 560 | 488 |
+| Figure | tt | tt, 1.08 V, 70 C, loads 0.7 | ss | ss, 1.08 V, 70 C, loads 0.7 | ff | ff, 1.08 V, 70 C, loads 0.7 |
+|---|---:|---:|---:|---:|---:|---:|
+| t_access_ns | 1.353 | 1.754 | 2.099 | 2.198 | 1.039 | 1.441 |
+| model_access_ns | 1.383 | 1.773 | 2.15 | 2.192 | 1.026 | 1.436 |
+| model_error_pct | 2.197 | 1.045 | 2.441 | 0.2666 | 1.261 | 0.3594 |
+| split_mv | 1167.5 | 1047.8 | 1030.4 | 1044.1 | 1263.4 | 1044.7 |
+| wl_to_sae_ns | 0.7579 | 0.9653 | 1.029 | 1.143 | 0.635 | 0.8083 |
+| vssa_read_mv | 11.83 | 10.9 | 8.294 | 8.846 | 16.76 | 12.89 |
+| vddp_droop_pct | 7.89 | 7.754 | 7.225 | 7.503 | 8.457 | 8.029 |
+| t_decode_wordline_ns | 0.7595 | 0.9731 | 1.235 | 1.231 | 0.5419 | 0.7763 |
+| t_sense_enable_ns | 0.7486 | 0.9564 | 1.04 | 1.131 | 0.619 | 0.8073 |
+| t_sense_output_ns | 0.6344 | 0.8161 | 1.109 | 1.061 | 0.407 | 0.6288 |
+| c_bitline_ff | 9.164 | 9.164 | 9.164 | 9.164 | 9.164 | 9.164 |
+| i_cell_read_ua | 53.77 | 38.24 | 29.71 | 29.01 | 78.27 | 48.13 |
+| v_split_mv | 26.02 | 25.13 | 21.11 | 23.41 | 29.1 | 26.78 |
+| model_vssa_read_mv | 11.98 | 11.02 | 8.34 | 9.009 | 16.83 | 13 |
+| sense_offset_sigma_mv | 4.647 | 4.548 | 3.841 | 4.243 | 5.204 | 4.857 |
+| model_wake_ns | 82.04 | 82.65 | 83.28 | 83.32 | 81.47 | 82.11 |
+| model_vssa_sleep_mv | 377.0 | 318.6 | 484.2 | 368.1 | 413.8 | 391.3 |
+| model_retention_na | 1.72 | 8.289 | 0.1166 | 1.227 | 54.54 | 48.55 |
+| model_cell_leak_na | 0.003603 | 0.0176 | 0.0001622 | 0.001827 | 0.1325 | 0.1178 |
+| model_column_leak_na | 0.03302 | 0.1045 | 0.004368 | 0.02469 | 0.5552 | 0.4738 |
+| model_clamp_na | 0.2226 | 0.5117 | 0.01741 | 0.07999 | 10.08 | 7.695 |
+| model_footer_na | 0.5561 | 3.847 | 0.005322 | 0.3422 | 22.66 | 21.93 |
+| i_header_off_na | 0.2694 | 2.111 | 0.005229 | 0.3642 | 11.74 | 10.8 |
+| model_always_on_na | 9.402 | 35.08 | 1.121 | 4.222 | 297.4 | 232.4 |
+| t_footer_on_ns | 0.0947 | 0.1141 | 0.1492 | 0.1391 | 0.07883 | 0.1076 |
+| t_header_on_ns | 12.08 | 14.55 | 14.73 | 16.04 | 10.2 | 12.74 |
+| c_vssa_pf | 1.075 | 1.076 | 1.063 | 1.071 | 1.079 | 1.077 |
+| c_vddp_pf | 1.765 | 1.783 | 1.738 | 1.758 | 1.808 | 1.811 |
+| sleep_decks_s | 19 | 19 | 17 | 18 | 17 | 15 |
+| transistor_deck_s | 232 | 251 | 235 | 243 | 223 | 209 |
+| run_s | 437 | 476 | 460 | 476 | 439 | 435 |
 
-Every row that the bench feeds was met at both corners. Seven to eleven ngspice runs of other work shared the eight cores throughout, so the run times are those of a loaded machine: the access deck at tt took 2228 time points and 6653 iterations, 33 ms an iteration against the 26 ms measured alone (design note Bench run times), so alone the bench would take about 390 s at tt. The plan's budget is 5 minutes. Of the access deck's 2127 accepted time points at tt, 1576 fall between 40 ns and 100 ns, where the sequencer climbs to READY and the deck's step grid puts breakpoints every 50 ps for 4 ns and every 0.5 ns for 40 ns after each step; the two reads and the write take 475. Without the 0.1 ns breakpoints of their first 5 ns, decode_wordline at tt took 343 time points and 45 s in place of 531 and 58 s, with the same figures to 0.03 ps; they are kept, since they were added for a run that stopped.
+The sleep decks took 15 to 19 s a corner together in these runs and 19 to 23 s in the CI run of fb7d716, within the minute that the plan gives them. The model's sleep terms against the benches in the CI run of fb7d716 (2026-12-27, SIGNOFF PASS), whose access runs gave the same model figures as the runs above:
+
+| Term | Model | Bench | Difference | Goal |
+|---|---:|---:|---:|---|
+| sleep VSSA at ff | 413.8 mV | 412.5 mV (retention) | 1.27 mV | at most 20 mV |
+| retention current at ff | 54.54 nA | 53.55 nA (retention) | 1.86 % | within 15 % |
+| VDDC current at ff | 297.4 nA | 295.96 nA (retention) | 0.48 % | within 15 % |
+| footer, FTR 50 % to VSSA below 20 mV, ss | 0.149 ns | 0.171 ns (wake) | 12.87 % | within 20 % |
+| header, HDR_B 50 % to VDDP within 1 % of final, ss | 14.73 ns | 15.42 ns (wake) | 4.47 % | within 20 % |
+
+The model's footer settles 22 ps early: its VSSA load is the charge of one column taken over a 2 ns ramp, times sixteen, as one linear capacitance, where the macro's sixteen columns discharge together through the VSSA wiring in about 0.17 ns.
+
+A model whose VDDP load leaves out the decoupling misses its goal. In a copy of the working tree whose header deck instanced the power switch without its decoupling device (XMdecap, 1000 um by 1 um), `signoff sim signoff/dubhe.toml access --corner ss -j 2` gave t_header_on 2.166 ns against the wake bench's 15.42 ns, 86 % short, while the model's wake time stayed at 83.28 ns, since the header settles long before the read two cycles later either way. The goal model_header_error_pct (at most 20 %) fails there.
 
 `signoff sim signoff/dubhe.toml model --corner tt -j 1` gave floor_misses 0 of 10, floor_mv 504.08 (the end of equation 8's range at VSSA 25 mV), in 10.3 s (13 s with the sign-off's set-up); at ss, 0 of 10 at 576.47 mV in 17.6 s.
 

@@ -9,31 +9,31 @@ A planted fault is a designer's slip, kept as a patch in tests/faults/ and appli
 | The VDDP discharge device's gate is wired to FTR instead of HDR_B, so it pulls on VDDP against the header whenever the macro is active | discharge_gate_on_footer.patch | read_current (at most 50 uA, tt) | 150.3 uA at tt (`signoff sim signoff/dubhe.toml read_power --corner tt` on a patched copy, 2026-12-25) |
 | Every column's VSSA port wired to VSS in the array's netlist, the circuit that the column's VSSA strap joined to VSS in the layout would make | array_vssa_to_vss.patch | retention_current (at most 120 nA, ff) | 213.2 nA at ff (`signoff sim signoff/dubhe.toml retention --corner ff` on a patched copy, 2026-12-25) |
 | The sequencer's header and footer decodes swapped, so wake turns the header on while the footer is still off and power-down turns the footer off before the header | sequencer_header_before_footer.patch | sequencer_bench (at most 0 failures) | 12171 failures, 7298 of them in the switch order and 4873 against the state table (`signoff sim signoff/dubhe.toml sequencer` on a patched clone of commit 73b9b0c, 2026-12-26) |
-| The footer's width typed as 400 um instead of 40 um, so its off current in sleep pulls VSSA nearly to VSS and the cells lose their source bias; it moves the model's i_cell_leak and i_column_leak (below) | footer_width_tenfold.patch | retention_current (at most 120 nA, ff) | 164.67 nA at ff, 53.55 nA without it (`signoff sim signoff/dubhe.toml retention --corner ff` on patched and clean copies of the working tree of 2026-12-26) |
+| The footer's width typed as 400 um instead of 40 um, so its off current in sleep pulls VSSA nearly to VSS and the cells lose their source bias; it moves the model's sleep VSSA, cell leakage and retention current (below) | footer_width_tenfold.patch | retention_current (at most 120 nA, ff) | 164.67 nA at ff, 53.55 nA without it (`signoff sim signoff/dubhe.toml retention --corner ff` on patched and clean copies of the working tree of 2026-12-26) |
 | The write driver's reset stack drawn without its via2 at (1.995, 6.47), so the latch's RESET_B stops on its metal2 pad under the ISO_B line and floats (layout/dubhe_column.tcl) | layout_reset_via_missing.patch, build `make layout` | lvs of the drawn column (signoff/dubhe_column.toml) | "caught by lvs:dubhe_column: 92 nets in the layout, 91 in the schematic; in the layout, port ISO_B lacks 1 sg13_lv_nmos gate, 1 sg13_lv_pmos gate", in 5 s (`signoff run signoff/dubhe_column.toml --only faults -j 1` on a copy of commit e8d77c6 with the entry added, 2026-12-27) |
 
 ## The circuit fault that moves a figure of the model
 
-footer_width_tenfold.patch types the footer's width in the power switch's schematic as 400 um instead of 40 um, with the same 20 fingers. The footer is off in sleep, and its leakage carries the array's current to VSS at a far lower VSSA than the clamp's: the settled sleep VSSA falls from 412.5 mV to 22.5 mV at ff, the off pull-downs lose their source bias, and the array's current from VDD rises 3.7 times. The model bench measures i_cell_leak at the sleep VSSA of its sleep_wake deck, and i_column_leak from that deck's array current, so the slip moves both, and with them the model's retention current, which stays equal to the retention bench's figure to 0.01 nA with and without the slip.
+footer_width_tenfold.patch types the footer's width in the power switch's schematic as 400 um instead of 40 um, with the same 20 fingers. The footer is off in sleep, and its leakage carries the array's current to VSS at a far lower VSSA than the clamp's: the settled sleep VSSA falls from 412.5 mV to 22.5 mV at ff, the off pull-downs lose their source bias, and the array's current from VDD rises 3.7 times. The access bench's sleep sweep simulates the patched switch beside one bitcell and one column's bitline paths, so the slip moves the model's footer current, its sleep VSSA and with them its retention current, which follows the retention bench's figure within 1 %. In CI the fault is entered against the retention row on the transistors, which it fails at ff; the model's figures below are those of the access bench on a patched copy.
 
 | Figure at ff | Without the fault | With it | Bench |
 |---|---:|---:|---|
 | i_retention_na, the retention_current row (at most 120 nA) | 53.55 nA | 164.67 nA | retention |
 | sleep VSSA | 412.5 mV | 22.5 mV | retention |
-| array current from VDD | 41.9 nA | 153.0 nA | retention |
 | footer current | 22.6 nA | 143.6 nA | retention |
-| i_cell_leak | 0.130 nA | 0.402 nA | model (decks sleep_wake and cell_leak) |
-| i_column_leak | 0.538 nA | 3.124 nA | model (decks sleep_wake and cell_leak) |
-| i_header_off | 11.74 nA | 11.74 nA | model (deck sleep_wake) |
-| t_footer_on | 0.547 ns | 0.733 ns | model (deck sleep_wake) |
-| vssa_read | 16.7 mV | 1.6 mV | model (deck sense_output) |
-| model_retention_na | 53.55 nA | 164.67 nA | model |
+| model_vssa_sleep_mv (row model_sleep_vssa) | 413.8 mV | 22.9 mV | access (sleep_sweep) |
+| model_footer_na | 22.66 nA | 144.40 nA | access (sleep_sweep) |
+| model_clamp_na | 10.08 nA | 0.035 nA | access (sleep_sweep) |
+| model_cell_leak_na, one cell from VDD | 0.132 nA | 0.554 nA | access (sleep_sweep) |
+| model_column_leak_na, one column's bitline paths | 0.555 nA | 0.791 nA | access (sleep_sweep) |
+| model_retention_na (row model_retention_ff) | 54.54 nA | 166.22 nA | access |
+| t_footer_on_ns (row model_footer_settle at ss) | 0.079 ns | 0 ns, VSSA below 20 mV before FTR's 50 % point | access (footer_on) |
+| vssa_read_mv | 16.76 mV | 1.58 mV | access |
+| model_wake_ns | 81.47 ns | 81.47 ns | access |
 
-The wider footer also settles VSSA 0.19 ns later after its turn-on edge, and holds VSSA lower during reads.
+The wider footer also holds VSSA lower during reads. The model's wake time does not move, since both switches settle within their cycles either way.
 
-The model's figures above come from the model bench as it stood in commit 7dfac6e, whose sleep_wake and cell_leak decks measured the sleep parameters. Those decks no longer run in CI (design note Real-number model, Sleep parameters), so in CI the slip is caught by the retention row on the transistors, and the model's parameters that it moves are measured only by a run of those decks outside CI.
-
-Runs: `signoff sim signoff/dubhe.toml retention --corner ff -j 1` and `signoff sim signoff/dubhe.toml model --corner ff -j 1` on a clean copy and on a copy with the patch applied and `make netlist` run, both copies of the working tree of 2026-12-26 on commit 7dfac6e, run on 2026-12-26 beside other simulations. The model bench stopped on these copies because the top level instanced sg13g2_nor2_1 and sg13g2_nor2_2 and its cell list did not name them, so both copies named them in the model bench's cell list for these runs; the sleep_wake and cell_leak decks do not instance them. The model bench was model/model_bench.py as it stood in the copies, measuring the block parameters and the transistors' access in one run. The sign-off's own fault check, `signoff run signoff/dubhe.toml --only faults -j 1` on a copy whose only [[fault]] was this one, ran the row on the patched copy and failed it at 164.67 nA at ff; its clean pass, which runs the whole specification, was stopped after 15 minutes in func, so that check's verdict was not seen.
+Runs: the retention figures are those of `signoff sim signoff/dubhe.toml retention --corner ff -j 1` on patched and clean copies of the working tree of 2026-12-26 on commit 7dfac6e (the power switch and array are unchanged since). The model's are `signoff sim signoff/dubhe.toml access --corner ff -j 1`, 2026-12-27, on a copy of the working tree of commit fb7d716 with the patch applied and `make netlist layout` run, and on the working tree of commit 1a9fdde without it (design note Real-number model, Results). Both model runs shared the machine with other simulations. The sign-off's own fault check ran the retention row on the patched copy in the CI run of db21890 and failed it at 164.67 nA.
 
 Other slips in the power switch, run the same way at ff (retention bench; model bench where given):
 
