@@ -1,8 +1,8 @@
 # dubhe-retain datasheet
 
-dubhe-retain is a 16-word by 16-bit single-port SRAM hard macro on IHP SG13G2, built from sg13_lv transistors. It holds a power-management chip's trim and sequencer state through sleep. In sleep an always-on sequencer isolates the periphery, turns the PMOS header off so that the periphery supply VDDP collapses, and turns the NMOS footer off so that a clamp of two diode-connected NMOS in series raises the array source VSSA to about 0.41 V at ff and 70 C (retention runs under Sleep). The bitcells then hold their data on the reduced cell supply VDD - VSSA, and the retention current falls to a few tens of nanoamperes.
+dubhe-retain is a 16-word by 16-bit single-port SRAM hard macro on IHP SG13G2, built from sg13_lv transistors. It holds a power-management chip's trim and sequencer state through sleep. In sleep an always-on sequencer isolates the periphery, turns the PMOS header off so that the periphery supply VDDP collapses, and turns the NMOS footer off so that a clamp of two diode-connected NMOS in series raises the array source VSSA to about 0.41 V at ff and 70 C (see Sleep). The bitcells then hold their data on the reduced cell supply VDD - VSSA, and the retention current falls to a few tens of nanoamperes.
 
-The bit column is drawn (see Layout), and every whole-macro figure from the runs named below that postdate it is simulated with sixteen copies of its extracted netlist, which carries the column's own bitline, wordline and supply wiring as capacitance. The decoder, timing block, isolation gates, sequencer and power switch are simulated from their schematic netlists with the kit's models and junction areas. The bitcell benches (read margin, hold margin and the margin model) simulate the bitcell's schematic. Each figure below names its source (model, schematic or extracted column) and the run that made it, and the runs are listed under Runs.
+Every figure in this datasheet comes from a run on commit fb7d716, whose circuits and benches no later commit changes. These runs are the CI run of fb7d716 and the own runs retention_ff, hold_sleep and read_margin_fs, all listed under Runs. The bit column is drawn (see Layout), and every whole-macro bench simulates sixteen copies of its extracted netlist, which carries the column's own bitline, wordline and supply wiring as capacitance. The decoder, timing block, isolation gates, sequencer, switch and isolation drivers and power switch are simulated from their SPICE netlists with the kit's models and junction areas, as the sign-off notes of each run state. The sequencer's netlist is the one written from the OpenROAD flow, with its port and clock buffers. The bitcell benches (read margin, hold margin and the margin model) simulate the bitcell's schematic. Each figure names its source (extracted column, schematic or model) and the run that made it.
 
 | Item | Value |
 |---|---|
@@ -11,10 +11,10 @@ The bit column is drawn (see Layout), and every whole-macro figure from the runs
 | Supply | VDD and VDDC, 1.08 to 1.32 V |
 | Temperature | 0 to 70 C |
 | Clock | 50 MHz at most, accesses and sequencer steps at the rising edge |
-| Read access, wordline to Q, at ss | 2.645 ns (schematic, CI run of a7cafef), 2.116 ns (extracted column, own run B) |
-| Retention current at ff, 1.32 V, 70 C | 48.66 nA (schematic, retention run of 2026-12-25), 53.55 nA (extracted column, own run D) |
-| Wake request to first valid read, at ss | 83.91 ns (schematic, CI run of a7cafef), 83.19 ns (extracted column, CI run of b0bd64b); no figure in the own runs (see Power-down and wake) |
-| Drawn | one bit column of 5.76 um by 61.24 um; sixteen abutted columns make an array 92.16 um wide |
+| Read access, wordline to Q, at ss | 2.099 ns (extracted column, CI run of fb7d716) |
+| Retention current at ff, 1.32 V, 70 C | 53.55 nA (extracted column, CI run of fb7d716), and 54.54 nA from the real-number model in the same run |
+| Wake request to first valid read, at ss | 83.23 ns (extracted column, CI run of fb7d716), and 83.28 ns from the real-number model in the same run |
+| Drawn | one bit column of 5.76 um by 61.24 um, sixteen of which abut in an array 92.16 um wide |
 
 ## Features
 
@@ -55,7 +55,7 @@ The bit column is drawn (see Layout), and every whole-macro figure from the runs
 | VDD | supply | array, precharge and header source, always on |
 | VDDC | supply | sequencer, isolation and wordline clamps, always on, tied to VDD on chip |
 | VSS | supply | ground |
-| CLK | input | clock, 50 MHz at most; accesses and sequencer steps at the rising edge |
+| CLK | input | clock, 50 MHz at most, with accesses and sequencer steps at the rising edge |
 | RST_N | input | asynchronous reset of the sequencer to sleep, active low |
 | PD | input | power-down request |
 | CE | input | access enable |
@@ -75,7 +75,7 @@ An access is taken at a rising edge of CLK while READY is high and CE is high. A
 
 | READY | CE | WE | Operation at the rising edge |
 |---|---|---|---|
-| 0 | 0 or 1 | 0 or 1 | none; the sequencer takes its step |
+| 0 | 0 or 1 | 0 or 1 | none, the sequencer takes its step |
 | 1 | 0 | 0 or 1 | none |
 | 1 | 1 | 0 | read word A onto Q |
 | 1 | 1 | 1 | write D into word A |
@@ -108,17 +108,16 @@ The diagram is not to scale. The plot below shows the same signals at ss.
 | Symbol | Parameter | Typical, tt | Worst | At | Source | Run |
 |---|---|---:|---:|---|---|---|
 | tCYC | clock period | | 20 ns at least | | specification | |
-| tIH | inputs held after the rising edge | | 0.3 ns | | bench stimulus; not characterised below it | |
-| tWS | wordline rise to sense enable | | 1.017 ns | ss | extracted column | own run B |
-| tAC | wordline rise to the last Q bit at half the supply | 1.72 ns | 2.645 ns | ss | schematic | CI run of a7cafef |
-| tAC | the same | | 2.101 ns | ss | extracted column | CI run of b0bd64b, stopped |
-| tAC | the same | | 2.116 ns | ss | extracted column | own run B |
+| tIH | inputs held after the rising edge | | 0.3 ns | | bench stimulus, not characterised below it | |
+| tWS | wordline rise to sense enable | 0.758 ns | 1.029 ns | ss | extracted column | CI run of fb7d716 |
+| tAC | wordline rise to the last Q bit at half the supply | 1.353 ns | 2.099 ns | ss | extracted column | CI run of fb7d716 |
+| tAC | the same, at 1.08 V and 70 C with output loads 30 % light | | 2.198 ns | ss | extracted column | CI run of fb7d716 |
 
-The latches are transparent for the whole low phase, so no setup time has been characterised: every bench changes the inputs 0.3 ns after the edge before the one that takes them. The clock-to-wordline delay is not measured as a figure of its own, and the plot shows it.
+The latches are transparent for the whole low phase, so no setup time has been characterised. Every bench changes the inputs 0.3 ns after the edge before the one that takes them. The clock-to-wordline delay is not measured as a figure of its own, and the plot shows it. The access bench reads word 15, whose cells are the farthest from the sense amplifiers along the bitlines.
 
-![Read access at ss](access_ss.png)
+![Read access at ss and 0 C](access_ss_0c.png)
 
-The plot is drawn by sim/plots/datasheet_plots.py from own run B (`signoff sim signoff/dubhe.toml access --corner ss --at vdd=1.08 --at temp=0 --at load_scale=1 -j 1`, 2026-12-26). It shows the two reads that the access bench measures, word 5 (all ones) and then word 10 (all zeros), with the wordline, sense enable, column 0's bitlines and Q0.
+The plot is drawn by sim/plots/datasheet_plots.py from the access run at ss (1.08 V, 0 C) of the CI run of fb7d716. It shows the three accesses that the access bench makes to word 15, a read of all ones, a write of all zeros and a read of all zeros, with CLK, the wordline, sense enable, column 0's bitlines and Q0. The title gives the run's access time, 2.099 ns.
 
 ### Power-down and wake
 
@@ -131,38 +130,40 @@ The sequencer is a four-state ladder clocked by CLK. Each rising edge with PD hi
 | 1 periphery off | 1 | 1 | 1 | 0 | VDDP collapsing |
 | 0 sleep | 1 | 0 | 1 | 0 | VSSA on the clamp, data retained |
 
+The sequencer's ISO, HDR_B and FTR outputs reach the macro through an sg13g2_buf_8, an sg13g2_buf_4 and an sg13g2_buf_8 on VDDC, and an sg13g2_inv_2 on VDDC makes ISO_B from ISO. ISO_B holds the sixteen write-data latches of the write drivers in reset while ISO is high, so the latches leave reset only when ISO falls at the third edge of a wake, a cycle after the header has powered VDDP.
+
 CLK may be stopped once the sequencer is in state 0 and must run for two cycles before PD falls. RST_N low forces state 0 at once and is released without a synchroniser, so the ladder climbs to active from the first edge with PD low. After a supply ramp, hold RST_N low until VDD is up.
 
 Wake, counted in rising edges of CLK after PD falls:
 
 | Edge | State after it | What moves |
 |---|---|---|
-| 1 | 1 | footer on: VSSA is pulled back to VSS, so the cells are at full strength first |
-| 2 | 2 | header on: VDDP rises while ISO still holds every path into the array |
+| 1 | 1 | footer on, so VSSA is pulled back to VSS and the cells are at full strength first |
+| 2 | 2 | header on, and VDDP rises while ISO still holds every path into the array |
 | 3 | 3 | ISO off and READY high |
 | 4 | 3 | first access taken |
 
-The wake figure is measured from PD falling 100 ps after a rising edge, which is the worst case for a PD launched by flip-flops on CLK, to the last Q bit of the first read reaching half the supply.
+The wake figure is measured from PD falling 100 ps after a rising edge, which is the worst case for a PD launched by flip-flops on CLK, to the last Q bit of the first read reaching half the supply. The wake bench runs at ss, where the specification sets the wake row, and at sf, 1.08 V and 70 C for the project's crossing row wake_crossing_hot_low.
 
-| Parameter | Worst | At | Source | Run |
+| Parameter | Figure | At | Source | Run |
 |---|---:|---|---|---|
-| Wake request to first valid read | 83.91 ns | ss | schematic | CI run of a7cafef |
-| the same | 83.19 ns | ss | extracted column | CI run of b0bd64b, stopped |
-| the same | no figure, the run stopped | ss | extracted column | own runs E and H |
-| the same | 83.26 ns | ss, 1.08 V, 70 C | extracted column | own run H |
-| VSSA in sleep before the wake, and its peak during the wake | 364.5 mV, 372.8 mV | ss, 1.08 V, 70 C | extracted column | own run H |
-| Bits read back after wake, the periphery started as a pending write (own row wake_readback) | 64 of 64 | ss, 1.08 V, 70 C | extracted column | own run H |
-| Reset release to READY after a supply ramp | 61.69 ns | ss | schematic | CI run of a7cafef |
+| Wake request to first valid read | 83.23 ns | ss | extracted column | CI run of fb7d716 |
+| the same | 82.63 ns | sf, 1.08 V, 70 C | extracted column | CI run of fb7d716 |
+| the same, from the real-number model | 83.28 ns | ss | model against the extracted column | CI run of fb7d716 |
+| VSSA in sleep before the wake, and its peak during the wake | 476.2 mV, 492.4 mV | ss | extracted column | CI run of fb7d716 |
+| the same | 575.9 mV, 589.9 mV | sf, 1.08 V, 70 C | extracted column | CI run of fb7d716 |
+| Footer settling, FTR at half the supply to VSSA below 20 mV | 0.171 ns | ss | extracted column | CI run of fb7d716 |
+| the same, from the real-number model | 0.149 ns | ss | model | CI run of fb7d716 |
+| Header settling, HDR_B at half the supply to VDDP within 1 % of its final value | 15.42 ns | ss | extracted column | CI run of fb7d716 |
+| the same, from the real-number model | 14.73 ns | ss | model | CI run of fb7d716 |
+| Bits read back after wake, the periphery started as a pending write (own row wake_readback) | 64 of 64 | ss | extracted column | CI run of fb7d716 |
+| Reset release to READY after a supply ramp | 60.84 ns | ss | extracted column | CI run of fb7d716 |
 
-The wake bench at ss, 1.08 V and 0 C stopped in both own runs (E, and H without the --at settings, whose deck differs from E's only in writing `.temp 0` for `.temp 0.0`). ngspice reported "Timestep too small" at 0.1 s, where the clock restarts after the 100 ms hold, with trouble at node xdrive_clk.net1, inside the bench's CLK buffer. The hold had settled (settled_hold = 1). In run H the same deck at ss, 1.08 V and 70 C ran to its end, so the stop is particular to 0 C. The CI run of b0bd64b ran the bench at ss to its end. Since that commit the wake deck and the configuration's ngspice options are unchanged, and the one change in the circuit that the bench simulates is the sequencer's netlist, now written from the OpenROAD flow with its port and clock buffers. No run has yet shown that this change causes the stop. The wake row at ss therefore has no figure on the current commit.
+The model's wake time is 81.47 to 83.28 ns over the five corners (see Results). The wake at sf, 1.08 V and 70 C also read back 64 of 64 bits.
 
-![Wake at ss and 70 C, extracted column](wake_ss_70c.png)
+![Wake at ss and 0 C, extracted column](wake_ss.png)
 
-The plot is drawn by sim/plots/datasheet_plots.py from the 70 C run of own run H (`signoff sim signoff/dubhe.toml wake --corner ss -j 1`, 2026-12-26), with `--temp wake=70`. It shows the footer pulling VSSA down at the first edge after PD falls, the header powering VDDP at the second, READY at the third and the first read of the all-ones word at the fourth.
-
-![Wake at ss and 0 C, schematic macro](wake_ss.png)
-
-This plot was drawn by an earlier version of sim/plots/datasheet_plots.py from the wake run at ss of the CI run of a7cafef, on the schematic macro. That run folder is not kept, so the plot is not drawn again.
+The plot is drawn by sim/plots/datasheet_plots.py from the wake run at ss (1.08 V, 0 C) of the CI run of fb7d716. It shows the footer pulling VSSA down at the first edge after PD falls, the header powering VDDP at the second, READY at the third and the first read, of the all-ones word, at the fourth. Q0 then follows the reads of the three words after it.
 
 ### Sleep
 
@@ -170,52 +171,52 @@ In sleep, VSSA settles where the array's leakage into it equals what the clamp a
 
 ![Sleep entry at ff](sleep_ff.png)
 
-The plot is drawn by sim/plots/datasheet_plots.py from the 70 C run of own run D (`signoff sim signoff/dubhe.toml retention --corner ff --at temp=0,27,70 -j 1`, 2026-12-26). It shows VDDP collapsing within about 0.2 us, VSSA rising to the clamp voltage within about 30 us, and the VDD current falling to its retention value.
+The plot is drawn by sim/plots/datasheet_plots.py from the retention run at ff (1.32 V, 70 C) of the CI run of fb7d716. It shows VDDP collapsing within about 0.2 us of PD rising, VSSA rising to the clamp voltage within about 30 us, and the VDD current falling to its retention value.
 
-The settled sleep point at ff, 1.32 V and 70 C, each path taken from the devices' own currents at the end of a 100 ms hold, from the schematic macro (`signoff sim signoff/dubhe.toml retention --corner ff`, 2026-12-25, on the bench as committed after a7cafef), beside the same bench on the extracted column (own run D, 70 C):
+The settled sleep point at ff, 1.32 V and 70 C, each path taken from the devices' own currents at the end of a 100 ms hold, from the retention bench on the extracted column, beside the real-number model's sleep terms at ff (both from the CI run of fb7d716):
 
-| Quantity | Schematic macro | Extracted column, own run D |
+| Quantity | Extracted column | Real-number model |
 |---|---:|---:|
-| VSSA | 413.9 mV | 412.5 mV |
-| VDDP | 2.4 mV | 0.030 mV |
-| Retention current at the VDD pin | 48.66 nA | 53.55 nA |
-| 256 bitcells | 33.27 nA | |
-| Bitline paths (precharge devices, sense-amplifier isolation) | 9.57 nA | |
-| Array and bitline paths together | | 41.89 nA |
-| Header, off | 5.83 nA | 11.66 nA |
-| Current leaving VSSA through the off footer | 22.67 nA (69 %) | 22.62 nA (69.6 %) |
-| Current leaving VSSA through the clamp | 10.06 nA | 9.90 nA |
-| VDDC (sequencer, isolation gates, wordline clamps) | 176.3 nA | 239.7 nA |
+| VSSA | 412.5 mV | 413.8 mV |
+| VDDP | 0.030 mV | |
+| Retention current at the VDD pin | 53.55 nA | 54.54 nA |
+| Array and bitline paths together | 41.89 nA | |
+| Header, off | 11.66 nA | 11.74 nA |
+| Current leaving VSSA through the off footer | 22.62 nA (69.6 %) | 22.66 nA |
+| Current leaving VSSA through the clamp | 9.90 nA | 10.08 nA |
+| VDDC (sequencer, drivers, isolation gates, wordline clamps) | 295.96 nA | 297.4 nA |
 
-VDDC feeds the sequencer (the flow's 18 cells), the switch and isolation drivers (two sg13g2_buf_8, an sg13g2_buf_4 and an sg13g2_inv_2), the isolation block's gates and buffers, and the sixteen row drivers' wordline clamps. It is reported beside the retention current, not judged: in the CI run of db21890 it drew 295.96 nA at ff, 1.32 V and 70 C, 56.3 nA more than in own run D, before the drivers were added. The VDD current is the sum of the cell, bitline and header paths. The footer and clamp return the array current to VSS and add nothing to it. On the extracted column the bench reads its currents at the pins and the power switch alone, since the extraction renumbers the column's devices, so the cells and the bitline paths are given together.
+VDDC feeds the sequencer (the flow's 18 cells), the switch and isolation drivers (two sg13g2_buf_8, an sg13g2_buf_4 and an sg13g2_inv_2), the isolation block's gates and buffers, and the sixteen row drivers' wordline clamps. It is reported beside the retention current, not judged. The VDD current is the sum of the cell, bitline and header paths. The footer and clamp return the array current to VSS and add nothing to it. On the extracted column the bench reads its currents at the pins and the power switch alone, since the extraction renumbers the column's devices, so the cells and the bitline paths are given together. The model builds its retention current from the sleep currents of one bitcell, one column's bitline paths, the clamp and the footer against VSSA, which the access bench's sleep_sweep deck writes (design note Real-number model, section Sleep sweep file), and compares each sleep term with the benches (section Sleep terms against the benches).
 
-Against temperature at ff and 1.32 V (own run D, extracted column):
+Against temperature at ff and 1.32 V (own run retention_ff, extracted column):
 
-| Temperature | VSSA (mV) | VDDP (mV) | Retention current (nA) | Header (nA) | VDDC (nA) |
-|---:|---:|---:|---:|---:|---:|
-| 0 | 424.8 | 0.003 | 4.73 | 0.48 | 30.1 |
-| 27 | 408.4 | 0.006 | 11.18 | 1.85 | 61.8 |
-| 70 | 412.5 | 0.030 | 53.55 | 11.66 | 239.7 |
+| Temperature | VSSA (mV) | VDDP (mV) | Retention current (nA) | Array and bitline paths (nA) | Header (nA) | Footer's share of the VSSA current | VDDC (nA) |
+|---:|---:|---:|---:|---:|---:|---:|---:|
+| 0 | 424.8 | 0.003 | 4.73 | 4.25 | 0.48 | 43.3 % | 35.9 |
+| 27 | 408.4 | 0.006 | 11.18 | 9.33 | 1.85 | 58.4 % | 75.0 |
+| 70 | 412.5 | 0.030 | 53.55 | 41.89 | 11.66 | 69.6 % | 295.96 |
+
+The 70 C line gives the same figures as the retention run of the CI run of fb7d716.
 
 ![Settled sleep against temperature at ff](retention_temperature_ff.png)
 
-The plot is drawn by sim/plots/datasheet_plots.py from own run D (`signoff sim signoff/dubhe.toml retention --corner ff --at temp=0,27,70 -j 1`, 2026-12-26).
+The plot is drawn by sim/plots/datasheet_plots.py from own run retention_ff (`signoff sim signoff/dubhe.toml retention --corner ff --at temp=0,27,70 -j 3 --out retention_ff`, 2026-12-27).
 
-The hold margin is the side of the largest square that fits in the smaller lobe of the sleeping cell's butterfly, traced with VSSA held at its settled value. The bitcell's schematic without mismatch, at every corner (own run F):
+The hold margin is the side of the largest square that fits in the smaller lobe of the sleeping cell's butterfly, traced with VSSA held at its settled value. The bitcell's schematic without mismatch, at every corner (own run hold_sleep), beside the real-number model's sleep VSSA (CI run of fb7d716):
 
-| Corner | VSSA in sleep (mV) | Hold margin (mV) |
-|---|---:|---:|
-| tt | 377.1 | 358.9 |
-| ss | 484.6 | 251.6 |
-| ff | 414.0 | 357.7 |
-| sf | 546.1 | 188.8 |
-| fs | 269.0 | 332.0 |
+| Corner | VSSA in sleep (mV) | Hold margin (mV) | Model's sleep VSSA (mV) |
+|---|---:|---:|---:|
+| tt | 377.1 | 358.9 | 377.0 |
+| ss | 484.6 | 251.6 | 484.2 |
+| ff | 414.0 | 357.7 | 413.8 |
+| sf | 546.1 | 188.8 | 545.7 |
+| fs | 269.0 | 332.0 | 269.0 |
 
-With mismatch, the row's mean minus 3 sigma over 30 samples is 209.9 mV at ss (CI run of a7cafef) and 322.3 mV at ff (design note Retention operating point). VSSA settles highest at sf and lowest at fs, because the clamp follows the NMOS thresholds and the array current the PMOS thresholds, and the lowest hold margin is at sf.
+The CI run of fb7d716 ran the same bench without mismatch at ss and ff and gave the same VSSA and hold margin there. With mismatch, the row's mean minus 3 sigma over 30 samples is 209.9 mV at ss and 322.3 mV at ff (CI run of fb7d716). VSSA settles highest at sf and lowest at fs, because the clamp follows the NMOS thresholds and the array current the PMOS thresholds, and the lowest hold margin is at sf.
 
 ![Hold butterfly in sleep at ss](butterfly_ss.png)
 
-The plot is drawn by sim/plots/datasheet_plots.py from the ss run of own run F (`signoff sim signoff/dubhe.toml hold_sleep --corner tt,ss,ff,sf,fs --samples 0 -j 1`, 2026-12-26). The dashed squares are the largest squares in the two lobes.
+The plot is drawn by sim/plots/datasheet_plots.py from the hold_sleep run at ss without mismatch (1.08 V, 0 C) of the CI run of fb7d716. The dashed squares are the largest squares in the two lobes.
 
 ## Electrical characteristics
 
@@ -240,45 +241,34 @@ The plot is drawn by sim/plots/datasheet_plots.py from the ss run of own run F (
 
 ### Characteristics
 
-The worst figure is the worst over the five corners in the run named. Where a run recorded only the worst corner, the typical column is empty.
+The worst figure is the worst over the corners that the run simulated. Where a row is set at one corner, the typical column is empty.
 
 | Parameter | Typical, tt | Worst | At | Source | Run |
 |---|---:|---:|---|---|---|
-| Read access, wordline rise to Q | 1.72 ns | 2.645 ns | ss | schematic | CI run of a7cafef |
-| Read access, wordline rise to Q | | 1.041 ns at ff to 2.101 ns at ss | all five | extracted column | CI run of b0bd64b, stopped |
-| Bitline split at sense enable | | 1026 mV | sf | schematic | CI run of a7cafef |
-| Bitline split at sense enable | | 1014 mV | sf | extracted column | CI run of a3568b2 |
-| Bitline split at sense enable | | 1031 mV | ss alone | extracted column | own run B |
-| VSSA peak during a read of all 16 columns | | 17.1 mV | ff | schematic | CI run of a7cafef |
-| VSSA peak during a read of all 16 columns | | 8.17 mV | ss alone | extracted column | own run B |
-| VDDP droop below VDD during reads | | 7.26 to 8.52 % | all five | extracted column | CI run of b0bd64b, stopped |
-| VDDP droop below VDD during reads | | 7.23 % | ss alone | extracted column | own run B |
-| Supply current, continuous reads at 10 MHz | 32.91 uA | | tt only | schematic | CI run of a7cafef |
-| Supply current, continuous reads at 10 MHz | 34.46 uA | | tt only | extracted column | CI run of b0bd64b, stopped |
-| Retention current at the VDD pin | | 48.66 nA | ff only | schematic | retention run of 2026-12-25 |
-| Retention current at the VDD pin | | 53.55 nA | ff only | extracted column | CI run of b0bd64b, stopped |
-| Retention current at the VDD pin | | 53.55 nA | ff only | extracted column | own run D |
-| Sequencer and isolation current on VDDC | | 176.3 nA | ff only | schematic | retention run of 2026-12-25 |
-| Sequencer and isolation current on VDDC | | 239.7 nA | ff only | extracted column, sequencer from the flow | own run D |
-| Read margin, mean minus 4 sigma of 200 cells | | 280.3 mV | fs | schematic | CI run of a7cafef |
-| Read margin, mean minus 4 sigma of 200 cells | 342.5 mV | 280.3 mV | fs | schematic | own runs C and G |
-| Read margin with one pull-up aged by 50 mV | | 278.3 mV | fs | schematic | CI run of a7cafef |
-| Hold margin in sleep, mean minus 3 sigma of 30 samples | | 209.9 mV | ss, of ss and ff | schematic | CI run of a7cafef |
-| Hold margin in sleep, one cell without mismatch | 358.9 mV | 188.8 mV | sf | schematic | own run F |
-| VSSA settled in sleep | 377.1 mV | 269.0 to 546.1 mV | fs to sf | schematic | own run F |
-| Sense-amplifier offset sigma, 30 samples | | 4.50 mV | ff | schematic | CI run of a7cafef |
-| Sense-amplifier offset sigma, 30 samples | | 6.78 mV | ff | extracted column | CI run of a3568b2 |
-| Wake request to first valid read | | 83.91 ns | ss only | schematic | CI run of a7cafef |
-| Wake request to first valid read | | 83.19 ns | ss only | extracted column | CI run of b0bd64b, stopped |
-| Wake request to first valid read | | no figure, the run stopped | ss only | extracted column | own runs E and H |
-| Wake request to first valid read | | 83.26 ns | ss, 1.08 V, 70 C | extracted column | own run H |
-| Reset release to READY after a supply ramp | | 61.69 ns | ss | schematic | CI run of a7cafef |
-| Margin model's mean against a 400-cell population | | 0.34 % | sf | model against schematic | CI run of a7cafef |
-| Margin model's sigma against a 400-cell population | | 3.83 % | fs | model against schematic | CI run of a7cafef |
-| Margin model's mean against a 400-cell population | 0.03 % | 0.34 % | sf | model against schematic | own runs C and G |
-| Margin model's sigma against a 400-cell population | 1.39 % | 3.83 % | fs | model against schematic | own runs C and G |
+| Read access, wordline rise to Q | 1.353 ns | 2.099 ns | ss | extracted column | CI run of fb7d716 |
+| Read access at 1.08 V and 70 C, output loads 30 % light | | 2.198 ns | ss only | extracted column | CI run of fb7d716 |
+| Wordline rise to sense enable | 0.758 ns | 1.029 ns | ss | extracted column | CI run of fb7d716 |
+| Bitline split at sense enable | 1167 mV | 1011 mV | sf | extracted column | CI run of fb7d716 |
+| VSSA peak during a read of all 16 columns | 11.83 mV | 16.76 mV | ff | extracted column | CI run of fb7d716 |
+| VDDP droop below VDD during reads | 7.89 % | 8.46 % | ff | extracted column | CI run of fb7d716 |
+| Supply current, continuous reads at 10 MHz | 33.05 uA | | tt only | extracted column | CI run of fb7d716 |
+| Retention current at the VDD pin | | 53.55 nA | ff only | extracted column | CI run of fb7d716 |
+| Retention current at the VDD pin, from the real-number model | 1.72 nA | 54.54 nA | ff | model against the extracted column | CI run of fb7d716 |
+| Sequencer and isolation current on VDDC | | 295.96 nA | ff only | extracted column | CI run of fb7d716 |
+| Read margin, mean minus 4 sigma of 200 cells | 342.5 mV | 280.3 mV | fs | schematic | CI run of fb7d716 |
+| Read margin with one pull-up aged by 50 mV | 339.3 mV | 278.3 mV | fs | schematic | CI run of fb7d716 |
+| Hold margin in sleep, mean minus 3 sigma of 30 samples | | 209.9 mV | ss, of ss and ff | schematic | CI run of fb7d716 |
+| Hold margin in sleep, one cell without mismatch | 358.9 mV | 188.8 mV | sf | schematic | own run hold_sleep |
+| VSSA settled in sleep | 377.1 mV | 269.0 to 546.1 mV | fs to sf | schematic | own run hold_sleep |
+| Sense-amplifier offset sigma, 30 samples | 6.39 mV | 6.88 mV | ff | extracted column | CI run of fb7d716 |
+| Wake request to first valid read | | 83.23 ns | ss only | extracted column | CI run of fb7d716 |
+| Wake request to first valid read at 1.08 V and 70 C | | 82.63 ns | sf only | extracted column | CI run of fb7d716 |
+| Wake request to first valid read, from the real-number model | 82.04 ns | 83.28 ns | ss | model against the extracted column | CI run of fb7d716 |
+| Reset release to READY after a supply ramp | 60.49 ns | 60.84 ns | ss | extracted column | CI run of fb7d716 |
+| Margin model's mean against a 400-cell population | 0.06 % | 0.14 % | ff | model against schematic | CI run of fb7d716 |
+| Margin model's sigma against a 400-cell population | 1.34 % | 3.58 % | fs | model against schematic | CI run of fb7d716 |
 
-"Only" marks a row that the specification sets at one corner, and "alone" a run made at one corner.
+"Only" marks a row that the specification or the project's configuration sets at one corner.
 
 ### Read margin
 
@@ -286,17 +276,30 @@ The read margin of a cell is its inverter's trip voltage minus the read voltage 
 
 | Corner | Mean minus 4 sigma, sample 1 (mV) | Sample 2 (mV) | Model's mean (mV) | Model's sigma (mV) | Model's mean minus 4 sigma (mV) | Model against 400 cells, mean | Sigma |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| tt | 342.5 | 347.3 | 394.2 | 11.73 | 347.3 | 0.03 % | 1.39 % |
-| ss | 335.5 | 338.8 | 386.0 | 11.91 | 338.4 | 0.20 % | 3.82 % |
-| ff | 348.1 | 352.2 | 399.6 | 11.93 | 351.9 | 0.27 % | 0.88 % |
-| sf | 337.7 | 341.3 | 389.9 | 12.22 | 341.0 | 0.34 % | 3.36 % |
-| fs | 280.3 | 285.8 | 333.7 | 12.25 | 284.7 | 0.15 % | 3.83 % |
+| tt | 342.5 | 347.3 | 394.4 | 11.73 | 347.5 | 0.06 % | 1.34 % |
+| ss | 335.5 | 338.8 | 385.6 | 11.97 | 337.7 | 0.10 % | 3.28 % |
+| ff | 348.1 | 352.2 | 400.1 | 11.92 | 352.4 | 0.14 % | 0.99 % |
+| sf | 337.7 | 341.3 | 389.0 | 12.21 | 340.1 | 0.09 % | 3.43 % |
+| fs | 280.3 | 285.8 | 334.0 | 12.22 | 285.1 | 0.07 % | 3.58 % |
 
-Each line is the schematic bitcell in own run C (fs) or own run G (the other corners): read_margin with two samples of 200 cells, and margin_model at the same corner, whose own population is 400 cells with seed 7. The worst corner is fs, where the fast NMOS and slow PMOS pull the inverters' trip voltage down. The figures at fs and the model's worst errors (0.34 % at sf, 3.83 % at fs) are those of the CI run of a7cafef.
+Each line is the schematic bitcell in the CI run of fb7d716. read_margin ran two samples of 200 cells, and margin_model ran at the same corner with its own population of 400 cells and seed 7. The worst corner is fs, where the fast NMOS and slow PMOS pull the inverters' trip voltage down. Own run read_margin_fs gave the same figures at fs.
 
 ![Read margin at fs](read_margin_fs.png)
 
-The plot is drawn by sim/plots/datasheet_plots.py from sample 1 of own run C (`signoff sim signoff/dubhe.toml read_margin margin_model --corner fs -j 1`, 2026-12-26) with one step made by hand. The read_margin deck, as model/write_margin_benches.py generates it, prints the population's mean and sigma but writes no per-cell margins. Sample 1's deck from the run folder was therefore run again in ngspice on 2026-12-26 in a copy of the folder, with eight lines appended to its control block that write each cell's two margins to read_margin_cells.txt. The rerun printed the same figures as run C, and the script checks the cells' mean and sigma against the figures that the run printed. The curve is margin_model's Gaussian at the same corner, from its predicted mean and sigma. Until the generated deck writes the file itself, `make plots` stops on this plot with a message that names the missing file.
+The plot is drawn by sim/plots/datasheet_plots.py from sample 1 of own run read_margin_fs (`signoff sim signoff/dubhe.toml read_margin margin_model --corner fs -j 2 --out read_margin_fs`, 2026-12-27), with one step made by hand. The read_margin deck, as model/write_margin_benches.py generates it, prints the population's mean and sigma but writes no per-cell margins. The run folder was therefore copied to read_margin_fs_cells, and sample 1's deck there was run again in ngspice on 2026-12-27 with these eight lines appended to its control block, after its last print:
+
+```
+set wr_singlescale
+set wr_vecnames
+setplot new
+let cell = vector(200)
+setscale cell
+let margin_q = dc2.margin_q
+let margin_qb = dc2.margin_qb
+wrdata read_margin_cells.txt margin_q margin_qb
+```
+
+The rerun was `SPICE_USERINIT_DIR=COPY/spice PDK=ihp-sg13g2 ngspice -b run.sp > run.log` in the copy's folder spec/read_margin/fs_sample_1, COPY standing for the copy's root, with the start-up file that the sign-off had written for the run. A first rerun at 08:42 without that start-up file loaded no device models and gave no figure. The second printed the same figures as the sign-off's run of the deck (rm_m4s_mv 280.342, rm_mean_mv 333.861, rm_sigma_mv 13.380), and the script checks the cells' mean and sigma against the figures that the rerun printed. The curve is margin_model's Gaussian at the same corner, from its predicted mean and sigma. Until the generated deck writes the file itself, `make plots` stops on this plot with a message that names the missing file.
 
 ## Layout
 
@@ -309,45 +312,77 @@ One bit column is drawn by the Magic Tcl script layout/dubhe_column.tcl (`make l
 | dubhe_bitcell, 16 | 5.76 x 1.20 each | 6T cell drawn by hand, mirrored in pairs so that neighbours share their edges |
 | dubhe_precharge | 5.76 x 1.80 | two precharge PMOS and the equaliser |
 
-The whole column is 5.76 um by 61.24 um. BL and BLB run as a symmetric pair on Metal2 from the cells to the sense amplifier's inputs. VSS, VSSA, VDD and VDDP run as separate Metal4 straps down the column and are never joined in it; every substrate tie goes to VSS, and VSSA reaches only NMOS sources. The sense amplifier's input pair is eight fingers of 2 um by 0.13 um in one strip, in the order A A B B B B A A between dummy gates, and each finger is its own device in the extracted netlist. The cross-coupled NMOS and PMOS pairs mirror each other about the column's centre line.
+The whole column is 5.76 um by 61.24 um. BL and BLB run as a symmetric pair on Metal2 from the cells to the sense amplifier's inputs. VSS, VSSA, VDD and VDDP run as separate Metal4 straps down the column and are never joined in it. Every substrate tie goes to VSS, and VSSA reaches only NMOS sources. The sense amplifier's input pair is eight fingers of 2 um by 0.13 um in one strip, in the order A A B B B B A A between dummy gates, and each finger is its own device in the extracted netlist. The cross-coupled NMOS and PMOS pairs mirror each other about the column's centre line.
 
-![The column on its side, sense amplifier on the left and precharge on the right; below, four bitcells](column_layout.png)
+![The column on its side, sense amplifier on the left and precharge on the right, and four bitcells below it](column_layout.png)
 
-The picture is drawn from the built GDS by sim/plots/column_layout.py (`make plots`).
+The picture is drawn by sim/plots/column_layout.py (`make plots`) from the GDS that `make layout` builds from commit fb7d716.
 
 ## Results
 
-Every figure below comes from one CI run: .ci/run on a clean clone of commit db21890, 2026-12-26, which ended with SIGNOFF PASS for signoff/dubhe_column.toml and signoff/dubhe.toml in 94.7 minutes on 8 cores (design note Bench run times); that run is named CI run of db21890 under Runs. "Extracted" means the whole macro with its sixteen columns simulated from the drawn column's extracted netlist and the rest from the schematics; "schematic" means the bitcell's schematic alone.
+Every figure below comes from the CI run of fb7d716 (see Runs), read from its sign-off folders' spec/values.csv and report.json and from the CI log. That run ended with SIGNOFF PASS for signoff/dubhe_column.toml and signoff/dubhe.toml and exit 0, in 3970 s (66.2 minutes) on 8 cores (design note Bench run times, section The CI run). "Extracted" means the whole macro with its sixteen columns simulated from the drawn column's extracted netlist and the other blocks from their SPICE netlists. "Schematic" means the bitcell's schematic alone, with the power switch for the hold margin. The sign-off's table writes "met on the schematic" for these rows and its values.csv names their netlist "schematic", although the decks of the whole-macro benches include the extracted column (their cells.spice opens with "dubhe_column, extracted by Magic"). The worst figure is the worst over the corners that the row runs.
 
 | Row | Limit | Worst figure | At | Source | Status |
 |---|---|---:|---|---|---|
-| Function, typical (bits read back) | 512 | 512 | tt | extracted | met |
-| Function, every corner (bits read back) | 512 | 512 | all five corners | extracted | met |
+| Function, typical (bits read back) | at least 512 | 512 | tt | extracted | met |
+| Function, every corner (bits read back) | at least 512 | 512 | all five corners | extracted | met |
 | Read access, wordline rise to Q | at most 4 ns | 2.0985 ns | ss | extracted | met |
 | Bitline split at sense enable | at least 60 mV | 1010.8 mV | sf | extracted | met |
 | Read margin, mean minus 4 sigma (2 samples of 200 cells) | at least 40 mV | 280.34 mV | fs | schematic | met |
-| Read margin with one pull-up aged by 50 mV (stretch) | above 0 mV | 278.28 mV | fs | schematic | met |
+| Read margin with one pull-up aged by 50 mV (stretch) | at least 0 mV | 278.28 mV | fs | schematic | met |
 | Hold margin in sleep, mean minus 3 sigma (30 samples) | at least 50 mV | 209.87 mV | ss | schematic | met |
 | Retention current | at most 120 nA | 53.55 nA | ff | extracted | met |
 | Retention current (stretch) | at most 80 nA | 53.55 nA | ff | extracted | met |
 | Sequencer and isolation current on VDDC (reported) | none | 295.96 nA | ff | extracted | reported |
-| Wake request to first valid read | at most 100 ns | 83.19 ns | ss | extracted | met |
+| Wake request to first valid read | at most 100 ns | 83.23 ns | ss | extracted | met |
 | Supply current, continuous reads at 10 MHz | at most 50 uA | 33.05 uA | tt | extracted | met |
 | Sense-amplifier offset sigma (30 samples) | at most 12 mV | 6.88 mV | ff | extracted | met |
 | Reset release to READY after a supply ramp | at most 100 ns | 60.84 ns | ss | extracted | met |
 | Real-number model's read access against the transistors | at most 15 % | 2.44 % | ss | model against extracted | met |
-| Supply points where the model's read-failure flag disagrees with margin.py | 0 | 0 of 10 | every corner | SystemVerilog model against margin.py | met |
+| Supply points where the model's read-failure flag disagrees with margin.py | at most 0 | 0 of 10 | every corner | SystemVerilog model against margin.py | met |
 | Margin model mean against a 400-cell population | at most 10 % | 0.14 % | ff | model against schematic | met |
 | Margin model sigma against a 400-cell population | at most 20 % | 3.58 % | fs | model against schematic | met |
-| Sequencer bench failures | 0 | 0 | no corner | RTL in the model, Icarus | met |
+| Sequencer bench failures | at most 0 | 0 | no corner | RTL in the model, Icarus | met |
 | Longest power-down or wake | at most 4 cycles | 3 cycles | no corner | RTL in the model, Icarus | met |
-| Sequencer reset test in Icarus (outputs unknown after reset) | at most 0 | 0 | gate-level netlist | flow | met |
-| Sequencer setup slack, slow and fast corners, 5% derate | at least 0 ns | 11.333 ns | slow | flow | met |
-| Sequencer hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.182 ns | fast | flow | met |
+| Sequencer reset test in Icarus (outputs unknown after reset) | at most 0 | 0 | no corner | the flow's gate-level netlist | met |
+| Sequencer setup slack, 5 % derate | at least 0 ns | 11.333 ns | worst of the slow and fast corners | flow | met |
+| Sequencer hold slack, 5 % derate | at least 0 ns | 0.182 ns | worst of the slow and fast corners | flow | met |
 | Sequencer detailed-route violations | at most 0 | 0 | final database | flow | met |
 | Extracted column written and read alone (signoff/dubhe_column.toml) | at least 32 bits | 32 | all five corners | extracted | met |
 
-The column's DRC (the kit's decks) has no violation and its LVS matches. The project's configuration adds rows of its own:
+The column's DRC under the kit's decks has no violation, its LVS matches 159 devices and 30 ports, and its extraction carries 121 fF of wiring capacitance and no resistors. The sign-off notes that wire resistance is extracted only where a cell sets parasitics = "rc", that antenna rules are not run, that density rules run only on cells with density = true, and that the column's own bench simulated no mismatch. The checks for Liberty tables, arcs, a reference and rebuilt views are not applicable to signoff/dubhe.toml, which gives no Liberty and judges the macro by its rows and its real-number model. The LEF and rebuilt-view checks and goals are not applicable to signoff/dubhe_column.toml.
+
+The real-number model computes its wake time and retention current at every corner from the access bench's block decks. Its rows are reported with no limit, beside the transistors' figures:
+
+| Corner | Model's wake time (ns) | Model's retention current (nA) | Model's sleep VSSA (mV) |
+|---|---:|---:|---:|
+| tt | 82.04 | 1.720 | 377.0 |
+| ss | 83.28 | 0.117 | 484.2 |
+| ff | 81.47 | 54.54 | 413.8 |
+| sf | 82.60 | 0.894 | 545.7 |
+| fs | 82.66 | 10.74 | 269.0 |
+
+| Row, reported | Worst figure | At | Source | Beside it, on the transistors |
+|---|---:|---|---|---|
+| Real-number model's wake request to first valid read (model_wake_time) | 83.28 ns | ss | model against extracted | wake_time, 83.23 ns at ss |
+| Real-number model's retention current at the VDD pin (model_retention) | 54.54 nA | ff | model against extracted | retention_current, 53.55 nA at ff |
+| Real-number model's retention current at ff (model_retention_ff) | 54.54 nA | ff | model against extracted | retention_current, 53.55 nA at ff |
+| Real-number model's settled sleep VSSA at ff (model_sleep_vssa) | 413.81 mV | ff | model against extracted | retention_sleep_vssa, 412.53 mV at ff |
+| Real-number model's VDDC current in sleep at ff (model_always_on_ff) | 297.39 nA | ff | model against extracted | sequencer_leakage, 295.96 nA at ff |
+| Model's footer term, FTR at half the supply to VSSA below 20 mV (model_footer_settle) | 0.149 ns | ss | model against extracted | wake_footer_settle, 0.171 ns at ss |
+| Model's header term, HDR_B at half the supply to VDDP within 1 % (model_header_settle) | 14.73 ns | ss | model against extracted | wake_header_settle, 15.42 ns at ss |
+
+The goals compare each sleep term of the model with the whole-macro bench of the same run (design note Real-number model, section Sleep terms against the benches). Their figures are those of the CI log's last "figures:" line:
+
+| Goal | Bound | Figure | At | Status |
+|---|---|---:|---|---|
+| model_sleep_vssa_error_mv, model's sleep VSSA against the retention bench's | at most 20 mV | 1.272 mV | ff | met |
+| model_retention_error_pct, model's retention current against the retention row | at most 15 % | 1.858 % | ff | met |
+| model_always_on_error_pct, model's VDDC current against the retention bench's | at most 15 % | 0.4808 % | ff | met |
+| model_footer_error_pct, model's footer settling against the wake bench's | at most 20 % | 12.871 % | ss | met |
+| model_header_error_pct, model's header settling against the wake bench's | at most 20 % | 4.469 % | ss | met |
+
+The project's configuration adds rows of its own:
 
 | Own row | Limit | Worst figure | At | Source | Status |
 |---|---|---:|---|---|---|
@@ -359,39 +394,48 @@ The column's DRC (the kit's decks) has no violation and its LVS matches. The pro
 | Margin model mean and sigma at the floor | at most 10 % and 20 % | 1.13 % and 18.53 % | fs and ss | model against schematic | met |
 | Margin model mean and sigma at 0.8 VDD | at most 10 % and 20 % | 0.65 % and 6.00 % | tt and fs | model against schematic | met |
 | Read access at ss, 1.08 V, 70 C, output loads 30 % light | at most 4 ns | 2.1983 ns | ss | extracted | met |
-| Wake at sf, 1.08 V, 70 C | at most 100 ns | 82.61 ns | sf | extracted | met |
+| Wake at sf, 1.08 V, 70 C | at most 100 ns | 82.63 ns | sf | extracted | met |
 
-The four planted faults each failed their row in the same run: the footer typed ten times too wide (retention 164.67 nA), every column's VSSA joined to VSS (213.16 nA), the VDDP discharge gated by FTR (read current 149.07 uA) and the sequencer's header and footer swapped (12171 failures). The layout fault stands in signoff/pending with a reason that starts with 'tool:', and the model's wake and retention parameters, which no block simulation in CI measures, are listed there too (design note Real-number model).
+### Planted faults
+
+Five planted faults are entered (design note Planted faults), and each failed its check in the CI run of fb7d716, as the faults items of the two report.json files state:
+
+| Fault | Configuration | Check | Outcome |
+|---|---|---|---|
+| layout_reset_via_missing, one via2 of the write-data latch's reset stack left out of the drawn column, so RESET_B floats | signoff/dubhe_column.toml | lvs | caught by lvs, 92 nets in the layout against 91 in the schematic, with port ISO_B lacking 1 sg13_lv_nmos gate and 1 sg13_lv_pmos gate |
+| footer_width_tenfold, the footer typed ten times too wide | signoff/dubhe.toml | retention_current, at most 120 nA | caught, 164.67 nA at ff |
+| array_vssa_to_vss, every column's VSSA joined to VSS in the array's netlist | signoff/dubhe.toml | retention_current, at most 120 nA | caught, 213.16 nA at ff |
+| discharge_gate_on_footer, the VDDP discharge device's gate wired to FTR | signoff/dubhe.toml | read_current, at most 50 uA | caught, 149.07 uA at tt |
+| sequencer_header_before_footer, the sequencer's header and footer decodes swapped | signoff/dubhe.toml | sequencer_bench, at most 0 failures | caught, 12171 failures |
+
+signoff/pending is empty at commit fb7d716.
 
 ## Runs
 
-The PNG files in doc/ are drawn by `make plots RUN="DIR ..."`, which runs sim/plots/datasheet_plots.py on the roots of sign-off run folders (the folder that `signoff sim ... --out DIR` writes) and sim/plots/column_layout.py on the built column. The run folders are kept outside the repository. The committed plots, except wake_ss.png, were drawn on 2026-12-26 by `make plots RUN="F C D B H" OPTIONS="--temp wake=70"`, each letter standing for the root of that own run's folder, with run C's folder holding the read_margin rerun described under Read margin.
+Every run below was made on the benches and circuits of commit fb7d716. In all of them the sequencer's netlist is the one written from the OpenROAD flow with its port and clock buffers, the switch and isolation drivers (sg13g2_buf_8 on ISO, sg13g2_buf_4 on HDR_B, sg13g2_buf_8 on FTR and sg13g2_inv_2 for ISO_B, all on VDDC) are in the macro, and the write-data latches are reset by ISO_B. func and wake run without the time-step grid and with trtol 3 in their own decks (failure note Wake at ss stops with the flow's sequencer netlist, section The time-step grid removed). access, read_power, retention and startup keep the grid.
 
-Own runs, made for this datasheet on 2026-12-26 on the benches and circuits as they stand in commit ccacbdc (no later commit changes them), one ngspice process at a time on one core:
+| Run | What was run | Started (UTC) | Folder | Source |
+|---|---|---|---|---|
+| CI run of fb7d716 | `.ci/run` on a clean clone of commit fb7d716, 2026-12-27, with an empty HOME, beside a copy of shared/, on 8 cores. It ended with SIGNOFF PASS for both configurations and exit 0 in 3970 s | `signoff run signoff/dubhe_column.toml` at 07:29:44, `signoff run signoff/dubhe.toml` at 07:31:25 | build/signoff/dubhe_column and build/signoff/dubhe of the CI clone, and the CI log | extracted column, schematic bitcell, and the models |
+| own run retention_ff | `signoff sim signoff/dubhe.toml retention --corner ff --at temp=0,27,70 -j 3 --out retention_ff`, 2026-12-27 | 08:36:18 | retention_ff | extracted column |
+| own run hold_sleep | `signoff sim signoff/dubhe.toml hold_sleep --corner tt,ss,ff,sf,fs --samples 0 -j 2 --out hold_sleep`, 2026-12-27 | 08:36:19 | hold_sleep | schematic bitcell and power switch |
+| own run read_margin_fs | `signoff sim signoff/dubhe.toml read_margin margin_model --corner fs -j 2 --out read_margin_fs`, 2026-12-27 | 08:38:34 | read_margin_fs | schematic bitcell, and the margin model |
+| rerun of read_margin_fs, sample 1 | sample 1's deck with eight lines added, run in ngspice in the copy read_margin_fs_cells (see Read margin), 2026-12-27 | 08:42:23 | read_margin_fs_cells | schematic bitcell |
 
-| Run | Command | Started (UTC) | Source |
-|---|---|---|---|
-| A | `signoff sim signoff/dubhe.toml hold_sleep --corner ss --samples 0 -j 1` | 12:59 | schematic bitcell and power switch |
-| B | `signoff sim signoff/dubhe.toml access --corner ss --at vdd=1.08 --at temp=0 --at load_scale=1 -j 1` | 13:03 | extracted column |
-| C | `signoff sim signoff/dubhe.toml read_margin margin_model --corner fs -j 1` | 13:01 | schematic bitcell, and the model |
-| D | `signoff sim signoff/dubhe.toml retention --corner ff --at temp=0,27,70 -j 1` | 13:13 | extracted column |
-| E | `signoff sim signoff/dubhe.toml wake --corner ss --at vdd=1.08 --at temp=0 -j 1` | 13:41 | extracted column; stopped |
-| F | `signoff sim signoff/dubhe.toml hold_sleep --corner tt,ss,ff,sf,fs --samples 0 -j 1` | 13:57 | schematic bitcell and power switch |
-| G | `signoff sim signoff/dubhe.toml read_margin margin_model --corner tt,ss,ff,sf -j 1` | 14:02 | schematic bitcell, and the model |
-| H | `signoff sim signoff/dubhe.toml wake --corner ss -j 1`, which also runs the crossing row wake_crossing_hot_low at ss, 1.08 V and 70 C | 14:07 | extracted column; the run at 0 C stopped |
+In the CI run, `make check` first rebuilt the netlists, the layout and the sequencer's netlist, found the committed benches and rtl/dubhe_sequencer.spice unchanged, extracted the column and passed 315 tests, and then ran the two sign-offs one after the other. The spec check of signoff/dubhe.toml took 3326 s and its faults check 393 s.
 
-The own runs simulate the sequencer's netlist written from the OpenROAD flow, with its port and clock buffers, where the runs of the Results table simulated the netlist that Yosys wrote before the flow. The --at settings of runs B and E are the corner's own supply and temperature, and nominal loads. They fold the project's crossing rows, which name other conditions, into the one run at the corner. Run A gave the same VSSA (484.6 mV) and hold margin (251.6 mV) at ss as run F.
+The own runs were made in a fresh clone of the repository at commit fb7d716, outside the repository, after `make netlist layout`. Their figures agree with the CI run where both ran the same bench. retention_ff at 70 C gave 53.55 nA, 412.5 mV and 295.96 nA, hold_sleep at ss and ff gave the CI run's 251.6 and 357.7 mV, and read_margin_fs gave the CI run's figures at fs.
 
-Runs by CI or by hand before these:
+The PNG files in doc/ were drawn on 2026-12-27 by `make plots`, which runs sim/plots/datasheet_plots.py on the roots of sign-off run folders and sim/plots/column_layout.py on the built column. The script refuses a bench that it finds under two roots, and the CI folder holds retention at ff, hold_sleep at ss and read_margin at fs, so the plots were drawn by three commands in the project's root. CI stands for the root of the CI clone, and each other folder is the --out folder of its own run, kept outside the repository.
 
-| Run | What was run | Source |
-|---|---|---|
-| CI run of db21890 | .ci/run on a clean clone of commit db21890, 2026-12-26, SIGNOFF PASS for both configurations in 94.7 minutes | extracted column, with the write-data latches reset by ISO_B and the switch drivers |
-| CI run of a7cafef | `signoff run signoff/dubhe.toml` in .ci/run on a clean clone of commit a7cafef, 2026-12-25 | schematic macro, before the column was drawn |
-| retention run of 2026-12-25 | `signoff sim signoff/dubhe.toml retention --corner ff`, 2026-12-25, on the bench as committed after a7cafef | schematic macro |
-| CI run of a3568b2 | the sign-off run on a clean clone of commit a3568b2, 2026-12-25, the first on the extracted column; func stopped at fs | extracted column |
-| CI run of b0bd64b, stopped | .ci/run on a clean clone of commit b0bd64b, 2026-12-26, stopped by hand after 88 minutes of sign-off (design note Bench run times) | extracted column |
+| Command | Plots |
+|---|---|
+| `make plots RUN="CI/build/signoff/dubhe" PLOTS="access wake sleep butterfly" OPTIONS="--temp access=0"` | access_ss_0c.png, wake_ss.png, sleep_ff.png and butterfly_ss.png, from the CI run of fb7d716, and column_layout.png |
+| `make plots RUN="retention_ff" PLOTS="retention"` | retention_temperature_ff.png, from own run retention_ff |
+| `make plots RUN="read_margin_fs_cells" PLOTS="read_margin"` | read_margin_fs.png, from the rerun of own run read_margin_fs |
+
+Each command also draws column_layout.png again from the same build. The option `--temp access=0` picks the access run at ss and 0 C, since the CI folder also holds the access run at ss, 1.08 V and 70 C for the row access_crossing_hot_low, and it names the file access_ss_0c.png.
 
 ## Not yet built
 
-The layout fault cannot be planted in a form that the sign-off simulates, so it stands in signoff/pending with a reason that starts with 'tool:', and the circuit fault array_vssa_to_vss stands in for it (design note Planted faults). The model's wake and retention parameters are not measured by a block simulation in CI, so the model computes no wake time or retention current there; this is listed in signoff/pending too (design note Real-number model). The read_margin deck writes no per-cell margins, so the read-margin plot needs the step by hand described under Read margin. The Characteristics table above and the own runs A to H were made before the write-data latches took their reset from ISO_B and before the switch drivers; the Results table is from the CI run of db21890, which includes both.
+The read_margin deck writes no per-cell margins, so the read-margin plot needs the step by hand described under Read margin. Nothing else is outstanding.

@@ -14,7 +14,7 @@ With the latches reset properly, the runs still stopped, later and at places tha
 
 ## Fix
 
-- The write driver's latch takes its reset from a new column port, ISO_B, low while ISO is high. The reset is pulled while VDDP is off and released only when ISO falls, two cycles after the header has turned on, so no latch on VDDP starts from balance. ISO_B comes from an sg13g2_inv_2 on VDDC driven by the sequencer's ISO output, and the column's layout carries it on a Metal3 line across the write driver (DRC and LVS clean).
+- The write driver's latch takes its reset from a new column port, ISO_B, low while ISO is high. The reset is pulled while VDDP is off and released only when ISO falls, one cycle after the header has turned on, so no latch on VDDP starts from balance. ISO_B comes from an sg13g2_inv_2 on VDDC driven by the sequencer's ISO output, and the column's layout carries it on a Metal3 line across the write driver (DRC and LVS clean).
 - ISO, HDR_B and FTR come through sg13g2_buf_8, sg13g2_buf_4 and sg13g2_buf_8 on VDDC instead of the flow's sg13g2_buf_1 port buffers, which rose in 0.9 ns at ss into the whole array's clamps and isolation.
 - func and wake set trtol 3 in their own decks (benches/stimulus.py, TIGHT_STEPS); every other bench keeps the sign-off's options.
 
