@@ -532,7 +532,7 @@ def cell_read_deck():
 # the extracted column: bitline capacitance and the sense amplifier's devices
 
 def column_subcircuit(netlist, name="dubhe_column"):
-    """Logical lines of the netlist's one definition of the column."""
+    """Logical lines of the netlist's one definition of a subcircuit, the column by default."""
     lines = []
     for raw in Path(netlist).read_text(errors="replace").splitlines():
         if raw.startswith("+") and lines:

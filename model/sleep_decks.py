@@ -2,7 +2,6 @@
 and its retention current, the charge on VSSA and VDDP, the footer's and the header's settling into that charge,
 and the always-on cells in their sleep state. Used by the access bench (model/access_bench.py)."""
 
-import re
 from pathlib import Path
 
 import model_decks
@@ -42,7 +41,7 @@ class Switch:
     VSSA) and of the header (gate HDR_B, drain VDDP), found by their nets."""
 
     def __init__(self, netlist):
-        body = switch_subcircuit(netlist)
+        body = model_decks.column_subcircuit(netlist, "dubhe_power_switch")
         self.footer = self.header = None
         for line in body:
             words = line.split()
@@ -60,19 +59,6 @@ class Switch:
     def probe(self, instance, device):
         name, model = device
         return f"@n.{instance}.{name}.n{model}[ids]"
-
-
-def switch_subcircuit(netlist, name="dubhe_power_switch"):
-    lines = model_decks.logical_lines(Path(netlist).read_text(errors="replace"))
-    starts = [i for i, line in enumerate(lines) if re.match(rf"(?i)\.subckt\s+{name}\s", line)]
-    if len(starts) != 1:
-        raise ModelBenchError(f"the netlist holds {len(starts)} definitions of {name}")
-    body = []
-    for line in lines[starts[0] + 1:]:
-        if re.match(r"(?i)\.ends", line):
-            return body
-        body.append(line)
-    raise ModelBenchError(f"{name} has no .ends in the netlist")
 
 
 def column(name, nets):

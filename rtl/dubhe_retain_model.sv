@@ -164,6 +164,13 @@ module dubhe_retain_model (
     return text.substr(first, last);
   endfunction
 
+  // a line less its comment and surrounding space
+  function automatic string content(string line);
+    for (int i = 0; i < line.len(); i++)
+      if (line[i] == "#") return trimmed(line.substr(0, i - 1));
+    return trimmed(line);
+  endfunction
+
   function automatic bit is_name(string text);
     if (text.len() == 0 || !is_name_start(text[0])) return 0;
     for (int i = 1; i < text.len(); i++)
@@ -240,13 +247,7 @@ module dubhe_retain_model (
     line_number = 0;
     while ($fgets(line, file)) begin
       line_number++;
-      body = line;
-      for (int i = 0; i < line.len(); i++)
-        if (line[i] == "#") begin
-          body = line.substr(0, i - 1);
-          break;
-        end
-      body = trimmed(body);
+      body = content(line);
       if (body.len() == 0) continue;
 
       equals = -1;
@@ -347,13 +348,7 @@ module dubhe_retain_model (
     line_number = 0;
     while ($fgets(line, file)) begin
       line_number++;
-      body = line;
-      for (int i = 0; i < line.len(); i++)
-        if (line[i] == "#") begin
-          body = line.substr(0, i - 1);
-          break;
-        end
-      body = trimmed(body);
+      body = content(line);
       if (body.len() == 0) continue;
       if (!numbers_only(body))
         $fatal(1, "dubhe_retain_model: %s line %0d: \"%s\" is not %0d numbers in SI units", sleep_file, line_number,
