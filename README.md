@@ -44,7 +44,7 @@ The leaf cells are xschem schematics in xschem/. Everything above them is hand-w
 
 ## Results
 
-Every figure below comes from one CI run: .ci/run on a clean clone of commit fb7d716, 2026-12-27, with an empty HOME, which ended with SIGNOFF PASS for signoff/dubhe_column.toml and signoff/dubhe.toml in 66.2 minutes on 8 cores (design note Bench run times). Later commits change documents and one comment line of signoff/dubhe.toml. "Extracted" means the whole macro with its sixteen columns simulated from the drawn column's extracted netlist and the rest from the schematics; "schematic" means the bitcell's schematic alone, or with the power switch for the hold margin.
+Every figure below comes from one CI run: .ci/run on a clean clone of commit fb7d716, 2026-12-27, with an empty HOME, which ended with SIGNOFF PASS for signoff/dubhe_column.toml and signoff/dubhe.toml in 66.2 minutes on 8 cores (design note Bench run times). Later commits change documents, one comment line of signoff/dubhe.toml, and how the model and its sleep decks read their input files (commit 92a6938), which left the access bench's figures at ss unchanged in `signoff sim signoff/dubhe.toml access --corner ss` on a clean clone of 92a6938. "Extracted" means the whole macro with its sixteen columns simulated from the drawn column's extracted netlist and the rest from the schematics; "schematic" means the bitcell's schematic alone, or with the power switch for the hold margin.
 
 | Row | Limit | Worst figure | At | Source | Status |
 |---|---|---:|---|---|---|
