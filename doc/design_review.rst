@@ -385,3 +385,74 @@ current rather than a miss, is taken up with the sleep-current work.
      - make sim builds the netlists and the layout before its run; the README
        gives its run time.
      - make sim on a fresh clone with an empty HOME (README, Commands).
+
+Review of the sleep-current plan
+--------------------------------
+
+The plan for the whole macro's sleep current (VDD plus VDDC within 120 nA at ff,
+1.32 V, 70 C) was reviewed the same way before the design work, by hand
+calculation on the kit's off currents and the landed netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - In sleep ISO sits at VDDC, and every lv NMOS that it holds on draws gate
+       current (4.39 nA/um2 at ff, 70 C) through the ISO driver's pull-up: the
+       sixteen sense-amplifier clears, 32 input pull-downs, 16 wordline clamps
+       and the timing block's inverter, about 15 nA, with no budget line.
+     - high
+     - The sense amplifier's latch is cleared by ISO_B at a third input of its
+       qn gate (sg13g2_nand3_1), not by a ratioed clear device; its input
+       pull-downs, the wordline clamps and the new isolation clamps are
+       sg13_hv NMOS; the timing block takes ISO_B from the switch driver
+       instead of inverting ISO.
+     - The retention bench's group i_iso_output_na at ff: 6.03 nA on the landed
+       circuits, 0.06 nA now (doc/sleep_current.md names the runs).
+   * - C2
+     - The sequencer's line could not be met: two flip-flops, seven gates and
+       six buf_1 port buffers give about 61 nA, and the flow added a buf_4
+       clock tree for two sinks.
+     - high
+     - The stock flow with DONT_BUFFER_PORTS = 1, CTS_BUF_LIST = sg13g2_buf_1
+       and sg13g2_nor2_2 and sg13g2_or2_2 not used: 12 cells of drive 1, setup
+       and hold slack 11.540 and 0.180 ns, no route violation, reset test
+       passed (make flow and make sequencer-reset, 2026-12-27).
+     - The retention bench's sequencer group at ff, from the flow's netlist as
+       simulated: 108.88 nA on the landed circuits, 55.00 nA now.
+   * - C3
+     - A 15 % comparison of the model's wake time and retention current with
+       the benches can't catch a wrong sleep term.
+     - medium
+     - The model is compared term by term, as landed; its always-on term now
+       comes from a block deck of the new VDDC cells (sequencer and switch
+       driver) and is compared with the retention bench's VDDC current
+       (row sleep_current_vddc, goal model_always_on_error_pct).
+     - Project rows and goals on figures of the same CI run.
+   * - C4
+     - The nets that move from VDDC to VDDP (SAE_I, the Q pins, PCH_B, WLEN_I,
+       about 0.57 pF) draw about 0.76 pC a read from VDDP's decoupling while
+       the sense amplifiers resolve, where the droop row had 1.54 points left
+       at ff.
+     - medium
+     - VDDP's decoupling grows from 1000 to 1600 um2 of lv NMOS gate (about 15
+       to 24 pF), beside the thick-oxide header of 120 um.
+     - vddp_read_droop at every corner in CI; access at ff before the CI run
+       gave 7.45 % (8.46 % on the landed circuits); wake at ss.
+   * - C5
+     - The plan's example of a circuit fault, the WEN isolation gate bypassed,
+       escapes: the timing latches and now the clamp hold WEN low through the
+       whole VDDP ramp.
+     - low
+     - Not entered. The new parts get their own fault: a thick-oxide device of
+       the switch driver typed as thin oxide (switch_driver_thin_oxide), and
+       the footer fault that no longer applied to the thick-oxide footer is
+       replaced by the footer typed as thin oxide (footer_thin_oxide).
+     - The fault entries, each shown failing its row at one corner before it
+       was entered (design note Planted faults).

@@ -32,3 +32,10 @@ export CTS_BUF_DISTANCE = 100
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 export OR_SEED = 1
+
+# two flip-flops need no clock tree of buf_4, and the switch driver buffers the outputs, so the
+# flow adds no port buffers and keeps drive strength 1: each cell left in is sleep current on
+# VDDC (design review C2)
+export DONT_BUFFER_PORTS = 1
+export CTS_BUF_LIST = sg13g2_buf_1
+export DONT_USE_CELLS += sg13g2_nor2_2 sg13g2_or2_2

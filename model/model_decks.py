@@ -238,6 +238,8 @@ def check_cells(decks, netlist, levels, bench):
             words = [word for word in line.split() if "=" not in word]
             if words and words[0].lower().startswith("x") and not line.startswith("*"):
                 wanted.add(words[-1].lower())
+    # the kit's MOS devices are subcircuits of its model libraries, which every deck's header loads
+    wanted = {name for name in wanted if not re.fullmatch(r"sg13_(lv|hv)_(nmos|pmos)", name)}
     if missing := sorted(wanted - defined):
         raise ModelBenchError(f"the netlist defines no {', '.join(missing)}: list it in the cell of bench {bench}")
 
@@ -334,26 +336,35 @@ def decoder():
 
 
 def isolation():
-    return [f"xisolation iso wlen pchr sae wen {pins('qp', BITS)} wlen_i pch_b sae_i wen_i {pins('q', BITS)}"
-            f" vddc 0 dubhe_isolation"]
+    return [f"xisolation iso iso_b wlen pchr sae wen {pins('qp', BITS)} wlen_i pch_b sae_i wen_i {pins('q', BITS)}"
+            f" vddp 0 dubhe_isolation"]
 
 
 def timing():
     return ["xclock clkp clk vddp 0 sg13g2_buf_4",
-            "xtiming clkp ce we a3 a2 a1 a0 ready iso al3 al2 al1 al0 wlen pchr sae wen vddp 0 dubhe_timing"]
+            "xtiming clkp ce we a3 a2 a1 a0 ready iso_b al3 al2 al1 al0 wlen pchr sae wen vddp 0 dubhe_timing"]
+
+
+SWITCH_DRIVER = "dubhe_switch_driver"
+SWITCH_DRIVER_OUTPUTS = slice(4, 8)
 
 
 def macro_gates(targets=("WCLK", "ISO", "ISO_B"), top=TOP_LEVEL):
     """The kit gates of dubhe_retain that make the array's write-data clock and its isolation inputs, copied from
-    the top level with every gate before them that is a kit cell too, so that the decks follow the macro. A kit
-    cell's output is its first port and its supplies its last two. The decks drive the nets where the copy
-    stops: CLK, WEN_I from the isolation gates, and ISO_S, which the sequencer drives in the macro."""
+    the top level with every gate before them that is a kit cell too, and the switch driver where it drives a
+    target, so that the decks follow the macro. A kit cell's output is its first port and its supplies its last
+    two; the switch driver's outputs are its ports HDR_B, FTR, ISO and ISO_B. The decks drive the nets where the
+    copy stops: CLK, WEN_I from the isolation gates, and HDR_S, FTR_S and ISO_S, which the sequencer drives in
+    the macro."""
     _, body = subcircuit(top, "dubhe_retain")
     drivers = {}
     for line in body:
         words = line.split()
         if words[0].lower().startswith("x") and words[-1].lower().startswith("sg13g2_"):
             drivers[words[1].upper()] = words
+        elif words[0].lower().startswith("x") and words[-1].lower() == SWITCH_DRIVER:
+            for net in words[SWITCH_DRIVER_OUTPUTS]:
+                drivers[net.upper()] = words
     missing = [net for net in targets if net not in drivers]
     if missing:
         raise ModelBenchError(f"no kit gate drives {', '.join(missing)} in {top}")
@@ -364,6 +375,11 @@ def macro_gates(targets=("WCLK", "ISO", "ISO_B"), top=TOP_LEVEL):
             continue
         seen.add(net)
         words = drivers[net]
+        if words[-1].lower() == SWITCH_DRIVER:
+            line = " ".join(["0" if word.upper() == "VSS" else word.lower() for word in words])
+            if line not in lines:
+                lines.append(line)
+            continue
         lines.append(" ".join([words[0].lower()] + ["0" if word.upper() == "VSS" else word.lower()
                                                      for word in words[1:-1]] + [words[-1].lower()]))
         wanted += [word.upper() for word in words[2:-3]]
@@ -434,9 +450,12 @@ def latest(name, values, pick="gt"):
 def decode_deck():
     first, second = 20e-9, 40e-9
     end = second + READ_WINDOW
+    # reltol 1e-4: with the default, the hot light-load crossing at ss stopped at the second read's
+    # sensing (design note Decode deck at the hot crossing)
     body = ["* model block: clock, timing, isolation and decoder with the array as their load", *supplies(),
+            ".option reltol=1e-4",
             "xswitch vdd vddp vssa 0 hdr_b ftr dubhe_power_switch",
-            *tie("hdr_b", False), *tie("ftr", True), *tie("iso_s", False), *tie("ready", True),
+            *tie("hdr_s", False), *tie("ftr_s", True), *tie("iso_s", False), *tie("ready", True),
             *clock([first, second]),
             *drive("ce", [(LAUNCH, 1), (second + LAUNCH, 0)]), *tie("we", False), *tie("d", False),
             *address([(LAUNCH, WORD_ONES), (first + LAUNCH, WORD_ZEROS)]),
@@ -479,7 +498,7 @@ def sense_deck(sense_delay):
     body = ["* model block: the array read through the decoder and isolation gates, SAE placed by the timing "
             "block's measured delay", *supplies(),
             "xswitch vdd vddp vssa 0 hdr_b ftr dubhe_power_switch",
-            *tie("hdr_b", False), *tie("ftr", True),
+            *tie("hdr_s", False), *tie("ftr_s", True),
             *drive("iso_s", [(3e-9, 0)], start=1), *tie("d", False), *tie("clk", False),
             *drive("pchr", pchr), *drive("wlen", wlen), *drive("sae", sae), *tie("wen", False)]
     for bit in range(4):

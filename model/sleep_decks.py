@@ -95,7 +95,7 @@ def sweep_deck(switch):
             "vpaths_vdd paths_vdd vdd 0", "vpaths_vssa paths_vssa vssa 0",
             "xprecharge paths_bl paths_blb 0 paths_vdd dubhe_precharge",
             "xwrite paths_bl paths_blb 0 0 0 0 paths_vssa 0 0 dubhe_write_driver",
-            "xsense paths_bl paths_blb 0 vddc paths_q paths_vdd 0 0 dubhe_sense_amp",
+            "xsense paths_bl paths_blb 0 vddc 0 paths_q paths_vdd 0 0 dubhe_sense_amp",
             "vswitch_vdd switch_vdd vdd 0", "vswitch_vssa switch_vssa vssa 0",
             "xswitch switch_vdd 0 switch_vssa 0 vddc 0 dubhe_power_switch",
             ".control", "set num_threads=1",
@@ -196,7 +196,7 @@ def vddp_charge_deck():
             *checkerboard_state("xcol"),
             *[f"vtie_{net} {net} 0 0" for net in ("clk", "ce", "we", "a3", "a2", "a1", "a0", "ready", "d", "wlen_i",
                                                    "wen_i")],
-            "vtie_iso iso vddc 0",
+            "vtie_iso iso vddc 0", "vtie_iso_b iso_b 0 0",
             ".control", "set num_threads=1", f"tran 10p {ns(CHARGE_END)}",
             f"meas tran once integ i(vvddp) from=0 to={ns(CHARGE_END)}",
             f"meas tran each integ i(vvddp_each) from=0 to={ns(CHARGE_END)}",
@@ -219,6 +219,7 @@ def footer_deck(vssa_sleep, c_vssa, source):
             "xswitch vdd vddp vssa 0 hdr_b ftr dubhe_power_switch", *switch_drivers(),
             *drive("ftr_s", [(EDGE_AT, 1)], cell="sg13g2_buf_1", supply="vddc"),
             *model_decks.tie("hdr_s", True, supply="vddc", cell="sg13g2_buf_1"),
+            *model_decks.tie("iso_s", True, supply="vddc", cell="sg13g2_buf_1"),
             f"* {source}",
             f"cvssa vssa 0 {c_vssa:.6g}",
             f".ic v(vssa)={vssa_sleep:.6g} v(vddp)=0",
@@ -239,6 +240,7 @@ def header_deck(c_vddp, source):
             "xswitch vdd vddp vssa 0 hdr_b ftr dubhe_power_switch", *switch_drivers(),
             *drive("hdr_s", [(EDGE_AT, 0)], cell="sg13g2_buf_1", supply="vddc", start=1),
             *model_decks.tie("ftr_s", True, supply="vddc", cell="sg13g2_buf_1"),
+            *model_decks.tie("iso_s", True, supply="vddc", cell="sg13g2_buf_1"),
             f"* {source}",
             f"cvddp vddp 0 {c_vddp:.6g}",
             ".ic v(vddp)=0 v(vssa)=0",
@@ -255,9 +257,9 @@ def header_deck(c_vddp, source):
 # the always-on cells
 
 def always_on_deck(vssa_sleep):
-    """The VDDC domain in sleep: the sequencer in state 0 (reset released with PD high and CLK stopped low), its
-    switch and isolation drivers, the isolation gates, the decoder's wordline clamps, and the ISO inputs of the
-    timing block and of one extracted column, whose ISO current the other fifteen columns draw too. VDDP is held
+    """The VDDC domain in sleep: the sequencer in state 0 (reset released with PD high and CLK stopped low), the
+    switch driver, the isolation's gates and clamps, the decoder's wordline clamps, the timing block on ISO_B,
+    and the ISO input of one extracted column, whose ISO current the other fifteen columns draw too. VDDP is held
     at 0 and VSSA at the sleep VSSA."""
     return ["* model block: the always-on cells in sleep",
             "vvdd vdd 0 {vdd}", "vvddc vddc 0 {vdd}", "vbench vbench 0 {vdd}", "vvddp vddp 0 0",
@@ -267,7 +269,7 @@ def always_on_deck(vssa_sleep):
             *model_decks.macro_gates(("ISO", "ISO_B", "HDR_B", "FTR")),
             "xswitch vdd vddp vssa 0 hdr_b ftr dubhe_power_switch",
             *model_decks.isolation(), *model_decks.decoder(),
-            "xtiming clkp ce we a3 a2 a1 a0 ready iso al3 al2 al1 al0 wlen pchr sae wen vddp 0 dubhe_timing",
+            "xtiming clkp ce we a3 a2 a1 a0 ready iso_b al3 al2 al1 al0 wlen pchr sae wen vddp 0 dubhe_timing",
             *[f"vtie_{net} {net} 0 0" for net in ("clkp", "ce", "we", "a3", "a2", "a1", "a0")],
             "vcolumn_iso iso column_iso 0",
             column("xcol", {"VDD": "vdd", "VDDP": "vddp", "VSSA": "vssa", "ISO": "column_iso", "ISO_B": "iso_b",

@@ -12,22 +12,15 @@
 * always on
 xsequencer CLK RST_N PD HDR_S FTR_S ISO_S READY VDDC VSS dubhe_sequencer
 
-* switch and isolation drivers: the flow's port buffers are buf_1, and a slow ISO edge
-* took all sixteen sense amplifiers through their clear together (failure note Wake at ss
-* stops with the flow's sequencer netlist)
-xiso_drive ISO ISO_S VDDC VSS sg13g2_buf_8
-xheader_drive HDR_B HDR_S VDDC VSS sg13g2_buf_4
-xfooter_drive FTR FTR_S VDDC VSS sg13g2_buf_8
-* resets the write-data latches while isolated: tied to VDDP, their reset let go as the
-* header turned on and all sixteen resolved together (failure note Wake at ss stops with
-* the flow's sequencer netlist)
-xiso_b_drive ISO_B ISO_S VDDC VSS sg13g2_inv_2
+* switch driver: ISO, ISO_B, HDR_B and FTR from devices chosen for their off
+* current in sleep (design review C1 and C2)
+xdriver HDR_S FTR_S ISO_S HDR_B FTR ISO ISO_B VDDC VSS dubhe_switch_driver
 xswitch VDD VDDP VSSA VSS HDR_B FTR dubhe_power_switch
-xisolation ISO WLEN PCHR SAE WEN
+xisolation ISO ISO_B WLEN PCHR SAE WEN
 + QP15 QP14 QP13 QP12 QP11 QP10 QP9 QP8 QP7 QP6 QP5 QP4 QP3 QP2 QP1 QP0
 + WLEN_I PCH_B SAE_I WEN_I
 + Q[15] Q[14] Q[13] Q[12] Q[11] Q[10] Q[9] Q[8] Q[7] Q[6] Q[5] Q[4] Q[3] Q[2] Q[1] Q[0]
-+ VDDC VSS dubhe_isolation
++ VDDP VSS dubhe_isolation
 
 * periphery on VDDP
 xclock CLKP CLK VDDP VSS sg13g2_buf_4
@@ -36,7 +29,7 @@ xclock CLKP CLK VDDP VSS sg13g2_buf_4
 * not from xclock, and each D passes a delay cell, so that the latches still close
 * before the next cycle's D arrives 0.3 ns after the edge
 xwrite_clock WCLK CLK WEN_I VDDP VSS sg13g2_or2_2
-xtiming CLKP CE WE A[3] A[2] A[1] A[0] READY ISO AL3 AL2 AL1 AL0 WLEN PCHR SAE WEN VDDP VSS dubhe_timing
+xtiming CLKP CE WE A[3] A[2] A[1] A[0] READY ISO_B AL3 AL2 AL1 AL0 WLEN PCHR SAE WEN VDDP VSS dubhe_timing
 xdecoder AL3 AL2 AL1 AL0 WLEN_I ISO
 + WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0
 + VDDP VDDC VSS dubhe_decoder

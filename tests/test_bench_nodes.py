@@ -20,9 +20,9 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/
 EXTRACTED = ROOT / "build" / "extracted" / "dubhe_column.spice"
 HAND_WRITTEN = ["spice/dubhe_retain.sp", "spice/dubhe_array.sp", "spice/dubhe_decoder.sp", "spice/dubhe_isolation.sp"]
 LEAVES = ["dubhe_bitcell", "dubhe_precharge", "dubhe_write_driver", "dubhe_sense_amp", "dubhe_predecoder",
-          "dubhe_row_driver", "dubhe_timing", "dubhe_power_switch"]
+          "dubhe_row_driver", "dubhe_timing", "dubhe_power_switch", "dubhe_switch_driver"]
 MACRO_BENCHES = ["func", "access", "read_power", "wake", "retention", "startup"]
-DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
+DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
 
 def logical_lines(text):
@@ -132,6 +132,8 @@ def test_benches_write_flat_names_for_the_drawn_column():
 def test_every_named_node_exists(extracted, bench):
     deck = ROOT / "benches" / f"{bench}.sp"
     table = macro_netlist(extracted)
+    # a deck may define its own top level, as retention does with its meters
+    read_subcircuits(deck, table)
     top = deck_instances(deck)
     names = named(deck)
     assert names, f"{bench} names no inner node"
@@ -158,7 +160,8 @@ def test_hierarchical_name_fails_on_the_extracted_column(extracted):
     assert resolve(table, top, "xdut.xarray.xcol0.xcell0_q") is None
     assert resolve(table, top, "xdut.xarray.xcol0.xcell0.q") is not None
     assert resolve(table, top, "@n.xdut.xarray.xcol0.xprecharge.xmbl.nsg13_lv_pmos[ids]") is not None
-    assert resolve(table, top, "@n.xdut.xswitch.xmheader.nsg13_lv_pmos[ids]") is None
+    assert resolve(table, top, "@n.xdut.xswitch.xmheader.nsg13_hv_pmos[ids]") is None
+    assert resolve(table, top, "@n.xdut.xswitch.xmheader.nsg13_lv_pmos[ids]") is not None
 
 
 def test_missing_net_and_instance_are_reported(tmp_path):

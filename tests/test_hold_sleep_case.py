@@ -31,6 +31,7 @@ def run_at_tt(case, folder):
         f"* {case.stem} at tt",
         f".include {case}",
         f".lib {MODELS}/cornerMOSlv.lib mos_tt",
+        f".lib {MODELS}/cornerMOShv.lib mos_tt",
         ".temp 27",
         ".param vdd=1.2",
         ".option method=gear reltol=1e-4",

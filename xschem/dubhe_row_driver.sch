@@ -61,9 +61,10 @@ C {lab_pin.sym} -20 740 0 0 {name=l30 lab=WLB}
 C {lab_pin.sym} 20 770 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 20 740 0 0 {name=l32 lab=VSS}
 T {wordline fall, ends the read on SAE} 60 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 840 0 0 {name=MCL l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 840 0 0 {name=MCL l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 810 0 0 {name=l33 lab=WL}
 C {lab_pin.sym} -20 840 0 0 {name=l34 lab=ISO}
 C {lab_pin.sym} 20 870 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 20 840 0 0 {name=l36 lab=VSS}
-T {always-on clamp: holds WL at VSS while VDDP is off or waking} 60 830 0 0 0.2 0.2 {}
+T {always-on clamp: holds WL at VSS while VDDP is off or waking;
+thick oxide, so ISO draws no gate current through it in sleep} 60 830 0 0 0.2 0.2 {}

@@ -91,7 +91,7 @@ def deck(text, corner, net, level, keep_wires=False):
     if net in COMPLEMENT:
         levels[COMPLEMENT[net]] = 1 - level
     lines = [f"column load of {net} at {level} ({corner})",
-             f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
+             f".lib {MODELS}/cornerMOSlv.lib mos_{process}", f".lib {MODELS}/cornerMOShv.lib mos_{process}",
              f".temp {temp}", f".param vdd={vdd}", ".option method=gear reltol=1e-4",
              ".subckt dubhe_column " + " ".join(ports)] + body + [".ends dubhe_column"]
     wiring = []

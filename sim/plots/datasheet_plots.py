@@ -301,15 +301,18 @@ def plot_retention(roots, corner, out, temp=None):
     if len(vdd) != 1:
         raise PlotError(f"the retention runs at {corner} ran at different supplies: {sorted(vdd)}")
     vssa = [run.figure("vssa_mv") for run in found]
-    current = {name: [run.figure(name) for run in found] for name in ("i_retention_na", "i_array_na", "i_header_na")}
+    current = {name: [run.figure(name) for run in found]
+               for name in ("i_retention_na", "i_array_na", "i_header_na", "i_vddc_na", "i_sleep_na")}
     figure, axes = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True)
     axes[0].plot(temps, vssa, "o-")
     axes[0].set_ylabel("VSSA (mV)")
+    axes[1].semilogy(temps, current["i_sleep_na"], "D-", label="VDD plus VDDC")
+    axes[1].semilogy(temps, current["i_vddc_na"], "v-", label="VDDC pin")
     axes[1].semilogy(temps, current["i_retention_na"], "o-", label="VDD pin")
     axes[1].semilogy(temps, current["i_array_na"], "s--", label="array and bitline paths")
     axes[1].semilogy(temps, current["i_header_na"], "^--", label="header")
     axes[1].axhline(120, color="0.3", linestyle=":", label="limit, 120 nA")
-    axes[1].set_ylabel("retention current (nA)")
+    axes[1].set_ylabel("sleep current (nA)")
     axes[1].set_xlabel("temperature (C)")
     axes[1].legend(loc="upper left", fontsize=7)
     axes[0].set_title(f"Settled sleep against temperature, {corner}, {vdd.pop():g} V", fontsize=10)

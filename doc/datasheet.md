@@ -173,34 +173,47 @@ In sleep, VSSA settles where the array's leakage into it equals what the clamp a
 
 The plot is drawn by sim/plots/datasheet_plots.py from the retention run at ff (1.32 V, 70 C) of the CI run of fb7d716. It shows VDDP collapsing within about 0.2 us of PD rising, VSSA rising to the clamp voltage within about 30 us, and the VDD current falling to its retention value.
 
-The settled sleep point at ff, 1.32 V and 70 C, each path taken from the devices' own currents at the end of a 100 ms hold, from the retention bench on the extracted column, beside the real-number model's sleep terms at ff (both from the CI run of fb7d716):
+The settled sleep point at every corner, from the retention bench on the extracted column at the end of a 100 ms hold with CLK stopped (own run retention_corners, `signoff sim signoff/dubhe.toml retention --corner tt,ss,sf,fs -j 2 --out retention_corners`, and own run retention_ff at ff, both 2026-12-27 on the working tree of this change). The user pays for VDD and VDDC together; the locked row holds VDD alone to 120 nA at ff, and the project's row sleep_current_whole holds the sum to the same 120 nA there.
 
-| Quantity | Extracted column | Real-number model |
-|---|---:|---:|
-| VSSA | 412.5 mV | 413.8 mV |
-| VDDP | 0.030 mV | |
-| Retention current at the VDD pin | 53.55 nA | 54.54 nA |
-| Array and bitline paths together | 41.89 nA | |
-| Header, off | 11.66 nA | 11.74 nA |
-| Current leaving VSSA through the off footer | 22.62 nA (69.6 %) | 22.66 nA |
-| Current leaving VSSA through the clamp | 9.90 nA | 10.08 nA |
-| VDDC (sequencer, drivers, isolation gates, wordline clamps) | 295.96 nA | 297.4 nA |
+| Corner | VDD (nA) | VDDC (nA) | VDD plus VDDC (nA) | VSSA (mV) |
+|---|---:|---:|---:|---:|
+| tt, 1.2 V, 27 C | 1.144 | 1.657 | 2.801 | 445.0 |
+| ss, 1.08 V, 0 C | 0.092 | 0.112 | 0.204 | 489.2 |
+| ff, 1.32 V, 70 C | 37.94 | 55.87 | 93.81 | 497.8 |
+| sf, 1.08 V, 0 C | 0.649 | 1.024 | 1.673 | 550.1 |
+| fs, 1.08 V, 70 C | 5.815 | 6.320 | 12.135 | 420.7 |
 
-VDDC feeds the sequencer (the flow's 18 cells), the switch and isolation drivers (two sg13g2_buf_8, an sg13g2_buf_4 and an sg13g2_inv_2), the isolation block's gates and buffers, and the sixteen row drivers' wordline clamps. It is reported beside the retention current, not judged. The VDD current is the sum of the cell, bitline and header paths. The footer and clamp return the array current to VSS and add nothing to it. On the extracted column the bench reads its currents at the pins and the power switch alone, since the extraction renumbers the column's devices, so the cells and the bitline paths are given together. The model builds its retention current from the sleep currents of one bitcell, one column's bitline paths, the clamp and the footer against VSSA, which the access bench's sleep_sweep deck writes (design note Real-number model, section Sleep sweep file), and compares each sleep term with the benches (section Sleep terms against the benches).
+At ff, 1.32 V and 70 C, each path taken from the pins, the meters on each instance's VDDC and ISO pin, and the power switch's own devices (own run retention_ff):
 
-Against temperature at ff and 1.32 V (own run retention_ff, extracted column):
+| Quantity | Extracted column |
+|---|---:|
+| VSSA | 497.8 mV |
+| VDDP | 0.0017 mV |
+| VDD pin (retention current) | 37.94 nA |
+| Array and bitline paths together | 37.23 nA |
+| Header, off | 0.71 nA |
+| Current leaving VSSA through the off footer | 0.58 nA (2.1 %) |
+| Current leaving VSSA through the clamp | 27.37 nA |
+| VDDC pin | 55.87 nA |
+| Sequencer | 55.00 nA |
+| Switch driver | 0.87 nA |
+| Gate current into the devices that ISO holds on | 0.06 nA |
 
-| Temperature | VSSA (mV) | VDDP (mV) | Retention current (nA) | Array and bitline paths (nA) | Header (nA) | Footer's share of the VSSA current | VDDC (nA) |
+VDDC feeds the sequencer (the flow's 12 cells) and the switch driver, whose ISO output holds the always-on clamps and pull-downs on; every device that ISO holds on is thick oxide, so ISO carries almost no current. The isolation gates sit on VDDP, which is at 0. What is left is the sequencer's kit cells (its two flip-flops about half) and the array's own leakage, mostly its pull-ups. The VDD current is the sum of the cell, bitline and header paths; the footer and clamp return the array current to VSS and add nothing to it. The real-number model's sleep terms are compared with these figures in the Results. doc/sleep_current.md gives the same groups for the landed circuits beside these.
+
+CLK is stopped in sleep, since the sequencer steps only on CLK edges; the power-management chip restarts CLK before PD falls. With CLK running the sequencer alone in state 0 draws 57.37 nA at 32.768 kHz and 4.487 uA at 50 MHz at ff, 1.32 V, 70 C, against 55.39 nA with CLK stopped (a deck of the sequencer alone with the retention bench's corner libraries, 2026-12-27); no other VDDC cell sees CLK.
+
+Against temperature at ff and 1.32 V (own run retention_ff, `signoff sim signoff/dubhe.toml retention --corner ff --at temp=0,27,70 -j 2 --out retention_ff`, 2026-12-27):
+
+| Temperature | VSSA (mV) | VDD (nA) | Array and bitline paths (nA) | Header (nA) | Footer's share of the VSSA current | VDDC (nA) | VDD plus VDDC (nA) |
 |---:|---:|---:|---:|---:|---:|---:|---:|
-| 0 | 424.8 | 0.003 | 4.73 | 4.25 | 0.48 | 43.3 % | 35.9 |
-| 27 | 408.4 | 0.006 | 11.18 | 9.33 | 1.85 | 58.4 % | 75.0 |
-| 70 | 412.5 | 0.030 | 53.55 | 41.89 | 11.66 | 69.6 % | 295.96 |
-
-The 70 C line gives the same figures as the retention run of the CI run of fb7d716.
+| 0 | 456.0 | 3.98 | 3.98 | 0.004 | 0.19 % | 6.30 | 10.29 |
+| 27 | 462.8 | 8.52 | 8.48 | 0.038 | 0.61 % | 13.59 | 22.11 |
+| 70 | 497.8 | 37.94 | 37.23 | 0.708 | 2.06 % | 55.87 | 93.81 |
 
 ![Settled sleep against temperature at ff](retention_temperature_ff.png)
 
-The plot is drawn by sim/plots/datasheet_plots.py from own run retention_ff (`signoff sim signoff/dubhe.toml retention --corner ff --at temp=0,27,70 -j 3 --out retention_ff`, 2026-12-27).
+The plot is drawn by sim/plots/datasheet_plots.py from own run retention_ff.
 
 The hold margin is the side of the largest square that fits in the smaller lobe of the sleeping cell's butterfly, traced with VSSA held at its settled value. The bitcell's schematic without mismatch, at every corner (own run hold_sleep), beside the real-number model's sleep VSSA (CI run of fb7d716):
 

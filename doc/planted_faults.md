@@ -9,7 +9,8 @@ A planted fault is a designer's slip, kept as a patch in tests/faults/ and appli
 | The VDDP discharge device's gate is wired to FTR instead of HDR_B, so it pulls on VDDP against the header whenever the macro is active | discharge_gate_on_footer.patch | read_current (at most 50 uA, tt) | 150.3 uA at tt (`signoff sim signoff/dubhe.toml read_power --corner tt` on a patched copy, 2026-12-25) |
 | Every column's VSSA port wired to VSS in the array's netlist, the circuit that the column's VSSA strap joined to VSS in the layout would make | array_vssa_to_vss.patch | retention_current (at most 120 nA, ff) | 213.2 nA at ff (`signoff sim signoff/dubhe.toml retention --corner ff` on a patched copy, 2026-12-25) |
 | The sequencer's header and footer decodes swapped, so wake turns the header on while the footer is still off and power-down turns the footer off before the header | sequencer_header_before_footer.patch | sequencer_bench (at most 0 failures) | 12171 failures, 7298 of them in the switch order and 4873 against the state table (`signoff sim signoff/dubhe.toml sequencer` on a patched clone of commit 73b9b0c, 2026-12-26) |
-| The footer's width typed as 400 um instead of 40 um, so its off current in sleep pulls VSSA nearly to VSS and the cells lose their source bias; it moves the model's sleep VSSA, cell leakage and retention current (below) | footer_width_tenfold.patch | retention_current (at most 120 nA, ff) | 164.67 nA at ff, 53.55 nA without it (`signoff sim signoff/dubhe.toml retention --corner ff` on patched and clean copies of the working tree of 2026-12-26) |
+| The footer's model typed as the thin-oxide sg13_lv_nmos with the thick-oxide footer's 246 um and L = 0.45 um, so its off current in sleep pulls VSSA nearly to VSS and the cells lose their source bias; it moves the model's sleep VSSA, footer current and retention current (below) | footer_thin_oxide.patch | retention_current (at most 120 nA, ff) | 185.98 nA at ff, 37.94 nA without it (`signoff sim signoff/dubhe.toml retention --corner ff -j 1` on a patched copy of the working tree of this change, after `make netlist benches`, 2026-12-27) |
+| The switch driver's ISO pull-down (Miso_out_n, 10 um at L = 0.45 um, off in sleep with VDDC across it) typed as the thin-oxide sg13_lv_nmos | switch_driver_thin_oxide.patch | sleep_current_whole (at most 120 nA, ff) | 177.12 nA at ff, VDDC 139.17 nA, against 93.81 and 55.87 nA without it (the same run on a patched copy after `make netlist`, 2026-12-27) |
 | The write driver's reset stack drawn without its via2 at (1.995, 6.47), so the latch's RESET_B stops on its metal2 pad under the ISO_B line and floats (layout/dubhe_column.tcl) | layout_reset_via_missing.patch, build `make layout` | lvs of the drawn column (signoff/dubhe_column.toml) | "caught by lvs:dubhe_column: 92 nets in the layout, 91 in the schematic; in the layout, port ISO_B lacks 1 sg13_lv_nmos gate, 1 sg13_lv_pmos gate", in 5 s (`signoff run signoff/dubhe_column.toml --only faults -j 1` on a copy of commit e8d77c6 with the entry added, 2026-12-27) |
 
 ## The circuit fault that moves a figure of the model

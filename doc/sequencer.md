@@ -60,6 +60,9 @@ The sequencer goes through the kit's stock OpenROAD-flow-scripts flow ($FLOW_HOM
 | hold margin | HOLD_SLACK_MARGIN 0.1 ns |
 | die and core | 140 um by 140 um, core 20 um inside: the stock power ring needs a core of about 100 um |
 | placement | PLACE_DENSITY 0.3 |
+| port buffers | none (DONT_BUFFER_PORTS 1): the switch driver buffers HDR_B, FTR and ISO, and PD and RST_N come from buffers outside |
+| clock tree buffers | sg13g2_buf_1 only (CTS_BUF_LIST) |
+| cells not used | sg13g2_nor2_2 and sg13g2_or2_2, besides the platform's list (DONT_USE_CELLS), so that every gate has drive 1 |
 | clock tree | CTS_CLUSTER_SIZE 8 and CTS_BUF_DISTANCE 100 um, for the Liberty's fanout limit of 8 |
 | fill | sg13g2_fill_1 and sg13g2_fill_2 only, since decap cells break rule M1.b |
 | seed | OR_SEED 1 |
@@ -90,26 +93,25 @@ The netlist starts with a comment naming the command. Yosys' log is kept in `bui
 | sg13g2_nand2_1 | 1 | next state |
 | sg13g2_xnor2_1 | 1 | next state |
 | sg13g2_inv_1 | 1 | HDR_B decode |
-| sg13g2_or2_2 | 1 | FTR decode |
+| sg13g2_or2_1 | 1 | FTR decode |
 | sg13g2_nand3b_1 | 1 | ISO decode |
-| sg13g2_nor2_2 | 1 | READY decode |
-| sg13g2_buf_1 | 6 | port buffers on PD, RST_N and the four outputs |
-| sg13g2_buf_4 | 3 | clock tree, a root and one leaf for each flip-flop |
-| total | 18 cells, 255.8 um2 | |
+| sg13g2_nor2_1 | 1 | READY decode |
+| sg13g2_buf_1 | 3 | clock tree, a root and one leaf for each flip-flop |
+| total | 12 cells, 185.1 um2 | |
 
-Every output comes from a sg13g2_buf_1 that the flow puts on each port. The header and footer gates and the ISO fan-out are large loads, so their edges will be slow. The wake bench measures the effect.
+This is the netlist of `make sequencer`, 2026-12-27. Each output comes straight from its decode gate, and PD and RST_N go straight to the gates and flip-flops. The header and footer gates and the ISO fan-out are large loads, which the switch driver's buffers on VDDC drive. Before the last three settings the flow wrote 18 cells, 255.8 um2: an sg13g2_or2_2 and an sg13g2_nor2_2 for the FTR and READY decodes, a port buffer (sg13g2_buf_1) on each of the six ports, and a clock tree of three sg13g2_buf_4.
 
 ### Flow results
 
-`signoff sim signoff/dubhe.toml sequencer_flow` with NUM_CORES=2, 2026-12-26, on commit 9fbeb32:
+`make flow` with NUM_CORES=2, 2026-12-27, on commit 1157a65 with the port, clock-tree and drive settings above:
 
 | Figure | Slow corner | Fast corner | Worst | Limit |
 |---|---:|---:|---:|---|
-| setup_slack_ns | 11.333 | 11.736 | 11.333 | at least 0 |
-| hold_slack_ns | 0.445 | 0.182 | 0.182 | at least 0 |
+| setup_slack_ns | 11.540 | 11.817 | 11.540 | at least 0 |
+| hold_slack_ns | 0.438 | 0.180 | 0.180 | at least 0 |
 | route_violations | | | 0 | at most 0 |
 
-The worst setup path runs from RST_N through the ISO decode to READY at the slow corner. The worst hold path runs from one flip-flop to the other through the xnor2 at the fast corner. Without the derate, the worst slacks are 11.365 ns and 0.196 ns. The run took 77 s on two threads.
+The worst setup path runs from RST_N through the ISO decode to READY at the slow corner. The worst hold path runs from one flip-flop to the other through the xnor2 at the fast corner. Without the derate, the worst slacks are 11.562 ns and 0.193 ns (the same database, read again in OpenROAD with the derate set to 1). The run took 40 s on two threads. The netlist before the last three settings gave 11.333 ns and 0.182 ns (`signoff sim signoff/dubhe.toml sequencer_flow`, 2026-12-26, on commit 9fbeb32).
 
 `tests/test_sequencer_netlist.py` runs the script on a missing RTL file, garbled RTL, a missing or garbled netlist (`tests/cases/sequencer_garbled.v`) and a kit SPICE with no `.subckt` lines or no flip-flop, and expects each to fail. On the hand-written `tests/cases/sequencer_gates.v` it checks that fill and antenna cells are dropped and that no net becomes node 0. It also checks that every instance in the committed netlist has as many nodes as the kit's `.subckt` line has pins, with the supplies on VDDC and VSS. That the committed netlist matches a fresh run of the flow is checked by `make check-generated`, which `make check` runs.
 
@@ -135,23 +137,35 @@ Once a case has driven RST_N low, its four outputs are sampled every 0.5 ns, off
 |---|---:|---|
 | unknown_outputs | 0 | at most 0 |
 
-`signoff sim signoff/dubhe.toml sequencer_reset` with NUM_CORES=2, 2026-12-26, on commit 9fbeb32, in 80 s, nearly all of it the flow.
+`make sequencer-reset` with NUM_CORES=2, 2026-12-27, on commit 1157a65 with the port, clock-tree and drive settings above, in 41 s, nearly all of it the flow.
 
 ## Transistor check
 
 `sh sim/sequencer/run.sh` simulates the netlist in ngspice at tt, 1.2 V and 27 C, outside CI. VDDC comes from the supply through 1 ohm. CLK (50 MHz), PD and RST_N come from PWL sources through sg13g2_buf_2, with PD changing 0.3 ns after an edge, and every output drives a sg13g2_inv_1. The stimulus releases reset mid-cycle, wakes to ACTIVE, holds PD high for four edges into SLEEP, low for four edges back to ACTIVE, reverses a request after two steps down, and asserts reset again from ISOLATED.
 
-The deck decodes the state 10 ns after each edge, checks it and the four outputs against the table, counts mid-rail crossings of HDR_B, FTR and ISO against the steps taken, and checks that ISO stays high through the reset from ISOLATED. It prints the number of failures. The last run, on the flow's netlist of commit ad2329e, gave 0 failures:
+The deck decodes the state 10 ns after each edge, checks it and the four outputs against the table, counts mid-rail crossings of HDR_B, FTR and ISO against the steps taken, and checks that ISO stays high through the reset from ISOLATED. It prints the number of failures. The last run, the deck of `sim/sequencer/run.sh` on the netlist of `make sequencer`, 2026-12-27, gave 0 failures:
 
-| Figure | Value |
-|---|---|
-| states after edges 1 to 18, then reset | 0 1 2 3 3 2 1 0 0 1 2 3 3 2 1 2 3 2, then 0 |
-| CLK to READY rise | 0.541 ns |
-| PD rise to READY fall | 0.183 ns |
-| lowest ISO during the reset from ISOLATED | 1.199 V (VDDC 1.2 V) |
-| run time, one thread | about 40 s |
+| Figure | Value | Netlist with port buffers |
+|---|---|---|
+| states after edges 1 to 18, then reset | 0 1 2 3 3 2 1 0 0 1 2 3 3 2 1 2 3 2, then 0 | the same |
+| CLK to READY rise | 0.476 ns | 0.541 ns |
+| PD rise to READY fall | 0.037 ns | 0.183 ns |
+| lowest ISO during the reset from ISOLATED | 1.175 V (VDDC 1.2 V) | 1.199 V |
+| run time, one thread | 15 s | about 40 s |
 
-The port buffers add about 0.19 ns to CLK to READY and 0.15 ns to PD to READY, against the Yosys netlist before the flow.
+The figures for the netlist with port buffers are from the run on the flow's netlist of commit ad2329e. Without the ISO port buffer, the nand3b's dip during the reset from ISOLATED reaches ISO, 25 mV deep, against the deck's limit of 10% of VDDC.
+
+## Sleep current
+
+The sequencer is on VDDC, so its leakage in SLEEP is part of the macro's VDDC current in sleep. A hand deck simulates the netlist alone at ff, 1.32 V and 70 C, with the corner libraries and options of the retention bench (mos_ff, res_bcs, cap_bcs, hbt_bcs, dio_ff, `klu method=gear itl4=100`). VDDC is an ideal source that feeds only the sequencer. CLK, PD and RST_N come through sg13g2_buf_2 from a supply of their own, and every output drives a sg13g2_inv_1 on that supply. RST_N is released at 1 us with PD held high, so the ladder stays in SLEEP (HDR_B 1, FTR 0, ISO 1, READY 0); the deck measures the outputs and both state bits over the whole run to confirm it. The current is the average of the VDDC source over whole clock cycles in the last of three or four windows, and the last two windows agree within 0.02%.
+
+| Clock | VDDC current | Netlist with port buffers | Window |
+|---|---:|---:|---|
+| stopped low | 55.4 nA | 108.1 nA | 9 to 10 ms |
+| 32.768 kHz | 57.4 nA | 105.7 nA | cycles 120 to 160 |
+| 50 MHz | 4.487 uA | 7.936 uA | cycles 1500 to 2000 |
+
+Hand deck, 2026-12-27, on the netlist of `make sequencer` of that day and on that of commit 1157a65. The netlist has no wire capacitance. The flow's `6_final.spef` puts 6.4 fF on the three clock nets inside the sequencer, which would add about 8.5 fC a cycle: 0.42 uA at 50 MHz and 0.3 nA at 32.768 kHz.
 
 ## Self-checking bench
 
