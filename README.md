@@ -1,6 +1,6 @@
 # dubhe-retain
 
-dubhe-retain is a 16-word by 16-bit SRAM hard macro on IHP SG13G2, built from sg13_lv transistors, that keeps a power-management chip's trim and sequencer state through sleep. In power-down an always-on sequencer isolates the macro, opens the PMOS header so that the periphery supply VDDP collapses, and opens the NMOS footer so that two diode-connected NMOS in series raise the array source VSSA. Wake retraces the same steps: footer on, header on, isolation off. Accesses are single-edge at up to 50 MHz.
+dubhe-retain is a 16-word by 16-bit SRAM hard macro on IHP SG13G2, built from sg13_lv transistors and, wherever a device sits in sleep with the always-on supply across it or on its gate, sg13_hv transistors, that keeps a power-management chip's trim and sequencer state through sleep. In power-down an always-on sequencer isolates the macro by clamps, opens the PMOS header so that the periphery supply VDDP collapses, and opens the NMOS footer so that two diode-connected NMOS in series raise the array source VSSA. Wake retraces the same steps: footer on, header on, isolation off. Accesses are single-edge at up to 50 MHz. Asleep, VDD and VDDC together draw under 120 nA at ff, 1.32 V and 70 C (doc/sleep_current.md).
 
 The leaf cells are xschem schematics in xschem/. Everything above them is hand-written SPICE in spice/. One bit column (16 bitcells, precharge, write driver and sense amplifier) is drawn by a Magic Tcl script in layout/, and every whole-macro bench simulates sixteen copies of its extracted netlist. The sequencer is SystemVerilog in rtl/, taken through the kit's stock OpenROAD flow by the scripts in flow/ and written out from the flow's final netlist as a SPICE netlist. The read-margin model is Python in model/.
 
@@ -17,12 +17,14 @@ The leaf cells are xschem schematics in xschem/. Everything above them is hand-w
        │      │ WLEN WEN SAE PCHR               ▼                            │
        │   ┌──▼────────────┐ PCH_B  ┌──────────────────────────────────┐     │
        │   │ isolation      ├──────►│ 16 columns: 16 bitcells,         │◄────┘
-       │   │ (VDDC, ISO)    │ WEN,SAE│ precharge, write driver, sense   │
+       │   │ (VDDP, clamps) │ WEN,SAE│ precharge, write driver, sense   │
        │   └──▲─────────┬──┘       │ amplifier                        │── D[15:0]
        │      │ ISO     │ Q[15:0]◄─┤                                  │
        │   ┌──┴───────┐ │          └──────────────┬───────────────────┘
  PD ───┼──►│ sequencer├─┴─► READY                 │ VSSA
- RST_N ┼──►│ (VDDC)   ├─ HDR_B, FTR          footer (FTR) and clamp ── VSS
+ RST_N ┼──►│ + switch ├─ HDR_B, FTR          footer (FTR) and clamp ── VSS
+       │   │ driver   │ ISO, ISO_B
+       │   │ (VDDC)   │
        │   └──────────┘
 ```
 
@@ -31,7 +33,7 @@ The leaf cells are xschem schematics in xschem/. Everything above them is hand-w
 | Port | Direction | Function |
 |---|---|---|
 | VDD | supply | array, precharge and header source, always on |
-| VDDC | supply | sequencer, isolation and wordline clamps, always on, tied to VDD on chip |
+| VDDC | supply | sequencer and switch driver, whose ISO output holds the isolation and wordline clamps on; always on, tied to VDD on chip |
 | VSS | supply | ground and every NMOS body |
 | CLK | input | clock, accesses and sequencer steps at the rising edge |
 | RST_N | input | asynchronous reset of the sequencer to sleep (state 0) |

@@ -1,13 +1,13 @@
 # dubhe-retain datasheet
 
-dubhe-retain is a 16-word by 16-bit single-port SRAM hard macro on IHP SG13G2, built from sg13_lv transistors. It holds a power-management chip's trim and sequencer state through sleep. In sleep an always-on sequencer isolates the periphery, turns the PMOS header off so that the periphery supply VDDP collapses, and turns the NMOS footer off so that a clamp of two diode-connected NMOS in series raises the array source VSSA to about 0.41 V at ff and 70 C (see Sleep). The bitcells then hold their data on the reduced cell supply VDD - VSSA, and the retention current falls to a few tens of nanoamperes.
+dubhe-retain is a 16-word by 16-bit single-port SRAM hard macro on IHP SG13G2, built from sg13_lv transistors, with sg13_hv transistors wherever a device sits in sleep with the always-on supply across it or on its gate. It holds a power-management chip's trim and sequencer state through sleep. In sleep an always-on sequencer isolates the periphery, turns the PMOS header off so that the periphery supply VDDP collapses, and turns the NMOS footer off so that a clamp of two diode-connected NMOS in series raises the array source VSSA to about 0.50 V at ff and 70 C (see Sleep). The bitcells then hold their data on the reduced cell supply VDD - VSSA, and the whole macro, VDD and VDDC together, draws under 100 nA at ff, 1.32 V and 70 C.
 
 Every figure in this datasheet comes from a run on commit fb7d716, whose circuits and benches no later commit changes. These runs are the CI run of fb7d716 and the own runs retention_ff, hold_sleep and read_margin_fs, all listed under Runs. The bit column is drawn (see Layout), and every whole-macro bench simulates sixteen copies of its extracted netlist, which carries the column's own bitline, wordline and supply wiring as capacitance. The decoder, timing block, isolation gates, sequencer, switch and isolation drivers and power switch are simulated from their SPICE netlists with the kit's models and junction areas, as the sign-off notes of each run state. The sequencer's netlist is the one written from the OpenROAD flow, with its port and clock buffers. The bitcell benches (read margin, hold margin and the margin model) simulate the bitcell's schematic. Each figure names its source (extracted column, schematic or model) and the run that made it.
 
 | Item | Value |
 |---|---|
 | Organisation | 16 words of 16 bits, one port, no column multiplexing |
-| Process | IHP SG13G2, sg13_lv devices |
+| Process | IHP SG13G2, sg13_lv devices, sg13_hv devices in the power switch, the switch driver and every device held on by ISO |
 | Supply | VDD and VDDC, 1.08 to 1.32 V |
 | Temperature | 0 to 70 C |
 | Clock | 50 MHz at most, accesses and sequencer steps at the rising edge |
@@ -23,7 +23,7 @@ Every figure in this datasheet comes from a run on commit fb7d716, whose circuit
 - Data retained in sleep with the periphery unpowered and the array source raised by a two-diode clamp, with no reference or regulator.
 - Power-down and wake each take three clock edges, driven by one PD pin, and a request reversed part-way retraces the same steps.
 - Every wordline, sense-enable, write-enable and precharge control held inactive in sleep by always-on gates.
-- A separate VDDC pin for the sequencer and isolation gates, so that the array's retention current can be measured alone.
+- A separate VDDC pin for the sequencer and the switch driver, so that the array's retention current can be measured alone; VDD and VDDC together stay under 120 nA in sleep at ff, 1.32 V and 70 C.
 - Asynchronous reset to sleep, released without a synchroniser.
 
 ## Block diagram
@@ -39,12 +39,14 @@ Every figure in this datasheet comes from a run on commit fb7d716, whose circuit
        │      │ WLEN WEN SAE PCHR               ▼                            │
        │   ┌──▼────────────┐ PCH_B  ┌──────────────────────────────────┐     │
        │   │ isolation      ├──────►│ 16 columns: 16 bitcells,         │◄────┘
-       │   │ (VDDC, ISO)    │ WEN,SAE│ precharge, write driver, sense   │
+       │   │ (VDDP, clamps) │ WEN,SAE│ precharge, write driver, sense   │
        │   └──▲─────────┬──┘       │ amplifier                        │── D[15:0]
        │      │ ISO     │ Q[15:0]◄─┤                                  │
        │   ┌──┴───────┐ │          └──────────────┬───────────────────┘
  PD ───┼──►│ sequencer├─┴─► READY                 │ VSSA
- RST_N ┼──►│ (VDDC)   ├─ HDR_B, FTR          footer (FTR) and clamp ── VSS
+ RST_N ┼──►│ + switch ├─ HDR_B, FTR          footer (FTR) and clamp ── VSS
+       │   │ driver   │ ISO, ISO_B
+       │   │ (VDDC)   │
        │   └──────────┘
 ```
 
@@ -53,7 +55,7 @@ Every figure in this datasheet comes from a run on commit fb7d716, whose circuit
 | Port | Direction | Function |
 |---|---|---|
 | VDD | supply | array, precharge and header source, always on |
-| VDDC | supply | sequencer, isolation and wordline clamps, always on, tied to VDD on chip |
+| VDDC | supply | sequencer and switch driver, whose ISO output holds the isolation and wordline clamps on; always on, tied to VDD on chip |
 | VSS | supply | ground |
 | CLK | input | clock, 50 MHz at most, with accesses and sequencer steps at the rising edge |
 | RST_N | input | asynchronous reset of the sequencer to sleep, active low |
@@ -130,7 +132,9 @@ The sequencer is a four-state ladder clocked by CLK. Each rising edge with PD hi
 | 1 periphery off | 1 | 1 | 1 | 0 | VDDP collapsing |
 | 0 sleep | 1 | 0 | 1 | 0 | VSSA on the clamp, data retained |
 
-The sequencer's ISO, HDR_B and FTR outputs reach the macro through an sg13g2_buf_8, an sg13g2_buf_4 and an sg13g2_buf_8 on VDDC, and an sg13g2_inv_2 on VDDC makes ISO_B from ISO. ISO_B holds the sixteen write-data latches of the write drivers in reset while ISO is high, so the latches leave reset only when ISO falls at the third edge of a wake, a cycle after the header has powered VDDP.
+The sequencer's ISO, HDR_B and FTR outputs reach the macro through the switch driver on VDDC, a leaf of two-stage buffers whose devices are thick oxide wherever they are off in sleep with VDDC across them or on in sleep with their gate high; it also makes ISO_B from ISO. Each edge settles within about 2.5 ns at ss into the macro's loads. ISO_B holds the sixteen write-data latches of the write drivers and the timing block's latches in reset, and forces each sense amplifier's output latch to Q = 0, while ISO is high, so they leave that state only when ISO falls at the third edge of a wake, a cycle after the header has powered VDDP.
+
+Isolation is by clamps. Each array control (WLEN_I, WEN_I, SAE_I, PCH_B) and each Q pin is driven by a gate on VDDP that ISO_B forces to 0, and is held at 0 by an always-on thick-oxide NMOS to VSS whose gate is ISO, as each wordline is by its row driver's clamp. While VDDP is up and ISO is high the gate and the clamp agree; once VDDP has collapsed the clamp alone holds the net. As VDDP ramps up at wake with ISO high, a buffer's output stage can turn on before its input stage has settled, and the clamp holds the net: the wake bench prints the highest voltage on any isolated net while ISO is high (row isolation_held, at most 100 mV) and the largest clamp current.
 
 CLK may be stopped once the sequencer is in state 0 and must run for two cycles before PD falls. RST_N low forces state 0 at once and is released without a synchroniser, so the ladder climbs to active from the first edge with PD low. After a supply ramp, hold RST_N low until VDD is up.
 
@@ -215,17 +219,17 @@ Against temperature at ff and 1.32 V (own run retention_ff, `signoff sim signoff
 
 The plot is drawn by sim/plots/datasheet_plots.py from own run retention_ff.
 
-The hold margin is the side of the largest square that fits in the smaller lobe of the sleeping cell's butterfly, traced with VSSA held at its settled value. The bitcell's schematic without mismatch, at every corner (own run hold_sleep), beside the real-number model's sleep VSSA (CI run of fb7d716):
+The hold margin is the side of the largest square that fits in the smaller lobe of the sleeping cell's butterfly, traced with VSSA held at its settled value. The bitcell's schematic without mismatch, at every corner, with the thick-oxide power switch (own run hold_sleep, `signoff sim signoff/dubhe.toml hold_sleep --corner tt,ss,ff,sf,fs --samples 0 -j 1 --out hold_sleep`, 2026-12-27), beside the real-number model's sleep VSSA (access bench at each corner, first CI attempt of this change, 2026-12-27, see Runs):
 
 | Corner | VSSA in sleep (mV) | Hold margin (mV) | Model's sleep VSSA (mV) |
 |---|---:|---:|---:|
-| tt | 377.1 | 358.9 | 377.0 |
-| ss | 484.6 | 251.6 | 484.2 |
-| ff | 414.0 | 357.7 | 413.8 |
-| sf | 546.1 | 188.8 | 545.7 |
-| fs | 269.0 | 332.0 | 269.0 |
+| tt | 448.3 | 326.9 | 448.0 |
+| ss | 496.6 | 245.1 | 496.2 |
+| ff | 498.4 | 332.4 | 498.3 |
+| sf | 554.2 | 184.3 | 553.8 |
+| fs | 421.3 | 276.9 | 421.1 |
 
-The CI run of fb7d716 ran the same bench without mismatch at ss and ff and gave the same VSSA and hold margin there. With mismatch, the row's mean minus 3 sigma over 30 samples is 209.9 mV at ss and 322.3 mV at ff (CI run of fb7d716). VSSA settles highest at sf and lowest at fs, because the clamp follows the NMOS thresholds and the array current the PMOS thresholds, and the lowest hold margin is at sf.
+With the footer thick oxide, VSSA rose at every corner (by 71 mV at tt, 84 mV at ff and 152 mV at fs) and the hold margin fell with it; the lowest is still at sf, where VSSA settles highest because the clamp follows the NMOS thresholds and the array current the PMOS thresholds. HOLD_CI_SENTENCE
 
 ![Hold butterfly in sleep at ss](butterfly_ss.png)
 
@@ -320,7 +324,7 @@ One bit column is drawn by the Magic Tcl script layout/dubhe_column.tcl (`make l
 
 | Cell, bottom to top | Size (um) | Content |
 |---|---|---|
-| dubhe_sense_amp | 5.76 x 25.60 | StrongARM latch, input isolation and pull-downs, set-reset latch and output of kit cells |
+| dubhe_sense_amp | 5.76 x 25.60 | StrongARM latch, input isolation and thick-oxide pull-downs, set-reset latch of kit cells cleared by ISO_B, and output |
 | dubhe_write_driver | 5.76 x 11.14 | kit latch (turned by 90 degrees) and inverter, two NMOS pull-down stacks |
 | dubhe_bitcell, 16 | 5.76 x 1.20 each | 6T cell drawn by hand, mirrored in pairs so that neighbours share their edges |
 | dubhe_precharge | 5.76 x 1.80 | two precharge PMOS and the equaliser |

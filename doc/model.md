@@ -84,7 +84,7 @@ The file is given by the plusarg `+params=FILE`. Each line is `name = number` in
 | t_footer_on | s | FTR 50 % to VSSA below 20 mV, from the sleep VSSA | access: footer_on |
 | t_header_on | s | HDR_B 50 % to VDDP within 1 % of its value two cycles later | access: header_on |
 | i_header_off | A | header off current with VDDP at 0 | access: sleep_sweep |
-| i_always_on_leak | A | VDDC current of the sequencer, switch drivers, isolation gates and wordline clamps in sleep | access: always_on |
+| i_always_on_leak | A | VDDC current of the sequencer and the switch driver in sleep, with the gate current that ISO draws through the clamps and pull-downs it holds on | access: always_on |
 | margin_k | | k of equation 8 | access and model: margin_bench.characterise |
 | margin_a1 to margin_a5 | | a1 to a4 of equation 10, a5 for VSSA | access and model: margin_bench.characterise |
 | vth_p, vth_n, vth_ax | V | threshold magnitudes of pull-up, pull-down and access | access and model: margin_bench.characterise |
@@ -158,7 +158,7 @@ model/access_bench.py runs, in order, the block decks of the model's read, the s
 | vddp_charge | the clock buffer, the timing block, the decoder and the write clock's gate on one VDDP source, one extracted column and one write-data delay cell on another, both ramped from 0 to VDD in 2 ns with ISO high and VSSA at 0 | the charge from each source; the first plus 16 times the second, over VDD, is the header deck's load. The switch's own decoupling is not in it, since the header deck instances the switch |
 | footer_on | the power switch and the macro's footer driver (copied from dubhe_retain), its input rising through an sg13g2_buf_1 on VDDC as the sequencer's output does, VSSA on the charge of vssa_charge, started at the sleep VSSA, HDR_B high | footer_settle: FTR 50 % to VSSA below 20 mV (t_footer_on); a footer that takes VSSA there before FTR's 50 % point, from a sleep VSSA just above 20 mV, gives 0 |
 | header_on | the power switch with its decoupling and the macro's header driver, its input falling through an sg13g2_buf_1 on VDDC, VDDP on the charge of vddp_charge, started at 0, FTR high | header_settle: HDR_B 50 % to VDDP within 1 % of its value two cycles after the edge (t_header_on) |
-| always_on | the sequencer's netlist with RST_N released at 5 ns, PD high and CLK low, so that it sits in state 0; its four switch and isolation drivers, the power switch, the isolation gates, the decoder, the timing block's ISO input and one extracted column on VDDP at 0 and VSSA at the sleep VSSA | VDDC's current averaged over the last 5 ns of 20, plus fifteen times the current into the column's ISO pin (i_always_on_leak); the bench fails unless ISO is high and FTR low |
+| always_on | the sequencer's netlist with RST_N released at 5 ns, PD high and CLK low, so that it sits in state 0; the switch driver, the power switch, the isolation's gates and clamps, the decoder, the timing block on ISO_B and one extracted column, on VDDP at 0 and VSSA at the sleep VSSA | VDDC's current averaged over the last 5 ns of 20, plus fifteen times the current into the column's ISO pin (i_always_on_leak); the bench fails unless ISO is high and FTR low |
 | access | benches/access.sp less its title, its include of the top level and any `.param` that the header sets | the access deck's figures (below) |
 
 c_bitline is the sum of the extracted column's capacitors on BL, or on BLB where that is larger. The two read decks start from initial conditions, with every cell's state and the bitlines precharged, and carry breakpoints every 0.1 ns for their first 5 ns, without which ngspice once stopped with too small a time step on VDDP 2 ns into a read deck. The Q pin loads of the block decks scale with load_scale as the access deck's do. The decks follow the hand-written levels: the array and the column are instanced by port name from their .subckt lines, and the kit gates that make the array's write-data clock, ISO and ISO_B are copied from dubhe_retain (in the working tree of 2026-12-26 an sg13g2_or2_2 on CLK and WEN_I, and an sg13g2_buf_8 and an sg13g2_inv_2 on the sequencer's ISO_S, which the decks drive in its place).
@@ -216,7 +216,7 @@ The model's wake time is mostly whole clock cycles (4 T less the PD offset, plus
 |---|---|---|---|
 | model_sleep_vssa_error_mv | model_sleep_vssa (access.model_vssa_sleep_mv, ff) | retention_sleep_vssa (retention.vssa_mv, ff) | at most 20 mV apart |
 | model_retention_error_pct | model_retention_ff (access.model_retention_na, ff) | retention_current (retention.i_retention_na, ff) | within 15 % |
-| model_always_on_error_pct | model_always_on_ff (access.model_always_on_na, ff) | sequencer_leakage (retention.i_sequencer_na, ff) | within 15 % |
+| model_always_on_error_pct | model_always_on_ff (access.model_always_on_na, ff) | sleep_current_vddc (retention.i_vddc_na, ff) | within 15 % |
 | model_footer_error_pct | model_footer_settle (access.t_footer_on_ns, ss) | wake_footer_settle (wake.t_footer_settle_ns, ss) | within 20 % |
 | model_header_error_pct | model_header_settle (access.t_header_on_ns, ss) | wake_header_settle (wake.t_header_settle_ns, ss) | within 20 % |
 

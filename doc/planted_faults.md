@@ -15,28 +15,21 @@ A planted fault is a designer's slip, kept as a patch in tests/faults/ and appli
 
 ## The circuit fault that moves a figure of the model
 
-footer_width_tenfold.patch types the footer's width in the power switch's schematic as 400 um instead of 40 um, with the same 20 fingers. The footer is off in sleep, and its leakage carries the array's current to VSS at a far lower VSSA than the clamp's: the settled sleep VSSA falls from 412.5 mV to 22.5 mV at ff, the off pull-downs lose their source bias, and the array's current from VDD rises 3.7 times. The access bench's sleep sweep simulates the patched switch beside one bitcell and one column's bitline paths, so the slip moves the model's footer current, its sleep VSSA and with them its retention current, which follows the retention bench's figure within 1 %. In CI the fault is entered against the retention row on the transistors, which it fails at ff; the model's figures below are those of the access bench on a patched copy.
+footer_thin_oxide.patch types the footer's model in the power switch's schematic as sg13_lv_nmos, keeping the thick-oxide footer's 246 um, 41 fingers and L = 0.45 um. The footer is off in sleep, and a thin-oxide device of that width leaks far more than the array: its off current carries the array's current to VSS at a far lower VSSA than the clamp's, the off pull-downs lose their source bias, and the array's current from VDD rises about five times. The access bench's sleep sweep simulates the patched switch beside one bitcell and one column's bitline paths, so the slip moves the model's footer current, its sleep VSSA and with them its retention current. The retention bench probes the footer by the model that the schematic names, so the fault's build writes the benches again (`make netlist benches`). In CI the fault is entered against the retention row on the transistors, which it fails at ff; the model's figures below are those of the access bench on a patched copy.
 
 | Figure at ff | Without the fault | With it | Bench |
 |---|---:|---:|---|
-| i_retention_na, the retention_current row (at most 120 nA) | 53.55 nA | 164.67 nA | retention |
-| sleep VSSA | 412.5 mV | 22.5 mV | retention |
-| footer current | 22.6 nA | 143.6 nA | retention |
-| model_vssa_sleep_mv (row model_sleep_vssa) | 413.8 mV | 22.9 mV | access (sleep_sweep) |
-| model_footer_na | 22.66 nA | 144.40 nA | access (sleep_sweep) |
-| model_clamp_na | 10.08 nA | 0.035 nA | access (sleep_sweep) |
-| model_cell_leak_na, one cell from VDD | 0.132 nA | 0.554 nA | access (sleep_sweep) |
-| model_column_leak_na, one column's bitline paths | 0.555 nA | 0.791 nA | access (sleep_sweep) |
-| model_retention_na (row model_retention_ff) | 54.54 nA | 166.22 nA | access |
-| t_footer_on_ns (row model_footer_settle at ss) | 0.079 ns | 0 ns, VSSA below 20 mV before FTR's 50 % point | access (footer_on) |
-| vssa_read_mv | 16.76 mV | 1.58 mV | access |
-| model_wake_ns | 81.47 ns | 81.47 ns | access |
+| i_retention_na, the retention_current row (at most 120 nA) | 37.94 nA | 185.98 nA | retention |
+| sleep VSSA | 497.8 mV | 6.2 mV | retention |
+| footer current | 0.58 nA | 176.00 nA | retention |
+| clamp current | 27.37 nA | 0.009 nA | retention |
+MODEL_ROWS
 
-The wider footer also holds VSSA lower during reads. The model's wake time does not move, since both switches settle within their cycles either way.
+Runs: the retention figures are `signoff sim signoff/dubhe.toml retention --corner ff -j 1` on the working tree of this change and on a patched copy of it after `make netlist benches`, 2026-12-27. MODEL_RUNS
 
-Runs: the retention figures are those of `signoff sim signoff/dubhe.toml retention --corner ff -j 1` on patched and clean copies of the working tree of 2026-12-26 on commit 7dfac6e (the power switch and array are unchanged since). The model's are `signoff sim signoff/dubhe.toml access --corner ff -j 1`, 2026-12-27, on a copy of the working tree of commit fb7d716 with the patch applied and `make netlist layout` run, and on the working tree of commit 1a9fdde without it (design note Real-number model, Results). Both model runs shared the machine with other simulations. The sign-off's own fault check ran the retention row on the patched copy in the CI run of db21890 and failed it at 164.67 nA.
+The fault footer_width_tenfold, the lv footer typed 400 um wide instead of 40 um, was entered against the thin-oxide footer and caught at 164.67 nA (CI run of fb7d716). Its patch no longer applies to the thick-oxide footer, and ten times that footer's off current at ff is about 6 nA (from the 0.58 nA above) beside the clamp's 27 nA, so the same slip on the new footer was not run as a fault; footer_thin_oxide replaces it.
 
-Other slips in the power switch, run the same way at ff (retention bench; model bench where given):
+Other slips in the earlier thin-oxide power switch (lv header of 18 um, lv footer of 40 um), run the same way at ff (retention bench; model bench where given) on the working trees of 2026-12-26 and 2026-12-27:
 
 | Slip | i_retention_na | Model parameter | Outcome |
 |---|---:|---|---|
