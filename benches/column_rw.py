@@ -37,7 +37,7 @@ SAMPLE = 15e-9
 # 1 MHz on the net alone, the larger of its two levels, largest of the five corners) and total (the
 # same with the capacitors kept, the largest corner; on VDDP and VSSA it also holds the inner nodes
 # that follow the supply through a transistor that is on). The total is the load. Typed from
-# sim/column_loads/measure.py on build/extracted/dubhe_column.spice, working tree of 2026-12-27.
+# sim/column_loads/measure.py on build/extracted/dubhe_column.spice, working tree of 2026-12-26.
 COLUMN_LOADS = {
     "WL[0]": (2.057, 0.349, 2.445),
     "WL[1]": (2.133, 0.349, 2.520),
@@ -56,13 +56,13 @@ COLUMN_LOADS = {
     "WL[14]": (2.132, 0.349, 2.521),
     "WL[15]": (2.049, 0.349, 2.437),
     "PCH_B": (1.213, 1.559, 2.772),
-    "SAE": (4.242, 6.434, 10.741),
+    "SAE": (4.196, 6.434, 10.696),
     "WEN": (1.311, 3.425, 4.931),
-    "CLK": (1.439, 1.715, 3.154),
-    "ISO": (2.695, 4.550, 7.244),
-    "ISO_B": (6.858, 3.890, 10.748),
-    "VDDP": (14.430, 57.617, 81.467),
-    "VSSA": (22.883, 34.755, 69.158),
+    "CLK": (1.411, 1.715, 3.126),
+    "ISO": (5.265, 5.220, 10.486),
+    "ISO_B": (1.454, 1.899, 3.352),
+    "VDDP": (14.758, 56.761, 82.432),
+    "VSSA": (22.409, 34.755, 68.683),
 }
 
 # kit MIM capacitor (cap_cmim) at the typical corner: 1.5 fF/um2 of plate and 0.04 fF/um of edge

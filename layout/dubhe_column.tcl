@@ -410,18 +410,32 @@ proc draw_sense_amp {} {
     # the latch's outl side is drawn on the right: inl (from BL) and the
     # x2 drains then share the left side and nothing crosses at the pair
 
-    # row 1, upside down: x4 nand3 (rn on A, qs on B, ISO_B on C), fill, x3 nand
-    place sg13g2_nand3_1 0 0.39 v
-    place sg13g2_fill_2 2.40 0.39 v
-    place sg13g2_fill_1 3.36 0.39 v
+    # row 1, upside down: x4 nand, x5 inv, x3 nand
+    place sg13g2_nand2_1 0 0.39 v
+    place sg13g2_inv_2 1.92 0.39 180
     place sg13g2_nand2_1 3.84 0.39 v
-    # row 2: x2 buf, x5 inv, x1 buf
+    # row 2: x2 buf, latch clear, x1 buf
     place sg13g2_buf_1 0 4.17 n
-    place sg13g2_inv_2 1.92 4.17 n
     place sg13g2_buf_1 3.84 4.17 n
 
     # VDDP well, row 2 and latch pmos
     rect nwell 0 5.92 $width 10.97
+
+    # VDDP rail over the row 2 gap
+    rect nsd 1.92 7.80 3.84 8.10
+    sense_cont nsc 2.00 7.87 3.76 8.03
+    rect m1 1.92 7.73 3.84 8.17
+
+    # XMCLR, source below, drain above
+    rect ndiff 2.38 4.55 3.38 5.36
+    rect poly 1.91 4.89 3.56 5.02
+    rect poly 1.91 4.80 2.21 5.10
+    rect pc 1.98 4.87 2.14 5.03
+    rect m1 1.91 4.79 2.21 5.11
+    sense_cont ndc 2.45 4.62 3.31 4.78
+    rect m1 2.40 4.39 3.36 4.78
+    sense_cont ndc 2.45 5.13 3.31 5.29
+    rect m1 2.40 5.07 3.36 5.36
 
     # latch pmos XM6 and XM5; resets XM8, XM7 below XM10, XM9
     foreach {x1 x2} {0.34 2.00 3.76 5.42} {
@@ -574,7 +588,7 @@ proc draw_sense_amp {} {
     rect m1 1.05 15.75 1.25 [expr {$y + 3.80}]
     rect m1 4.51 15.75 4.71 [expr {$y + 3.80}]
 
-    # upper dummy; its VSS goes down on metal3 to the pull-downs' VSS line
+    # upper dummy
     set y 22.24
     rect ndiff 1.88 $y 3.88 [expr {$y + 0.81}]
     rect ndc 1.95 [expr {$y + 0.07}] 3.81 [expr {$y + 0.23}]
@@ -585,50 +599,44 @@ proc draw_sense_amp {} {
     rect poly 1.51 [expr {$y + 0.25}] 1.81 [expr {$y + 0.55}]
     rect pc 1.58 [expr {$y + 0.32}] 1.74 [expr {$y + 0.48}]
     rect m1 1.53 [expr {$y - 0.05}] 1.79 [expr {$y + 0.74}]
-    sense_stack 1.66 [expr {$y + 0.11}] 1 3
-    rect m3 1.55 21.60 1.77 [expr {$y + 0.11}]
+    sense_via 1 1.66 [expr {$y + 0.11}] h
+    rect m2 0.30 [expr {$y + 0.00}] 1.81 [expr {$y + 0.22}]
+    sense_stack 0.48 [expr {$y + 0.11}] 2 4
 
-    # pull-downs XMPDL and XMPDR, thick oxide, in the cell's edges: their ThickGateOx,
-    # 0.27 um past the diffusion, ends on the cell edge and merges with the next
-    # column's, and keeps 0.62 um from the VDD well (NW.d1). Gates across, source
-    # below, drain above; the 0.15 channel widens to the contacts
-    foreach {pad1 narrow gate1 gate2 pc1 in1 in2 inward} {
-        0.27 0.355 0.175 0.88 0.65 0.30 1.25 1
-        5.17 5.255 4.88 5.585 4.95 4.51 5.46 -1
-    } {
-        set pad2 [expr {$pad1 + 0.32}]
-        rect hvndiff $pad1 22.14 $pad2 22.44
-        rect hvndiff $narrow 22.44 [expr {$narrow + 0.15}] 23.03
-        rect hvndiff $pad1 23.03 $pad2 23.33
-        rect poly $gate1 22.51 $gate2 22.96
-        set cx [expr {$narrow + 0.075}]
-        rect hvndc [expr {$cx - 0.08}] 22.21 [expr {$cx + 0.08}] 22.37
-        rect hvndc [expr {$cx - 0.08}] 23.10 [expr {$cx + 0.08}] 23.26
-        # source down to the VSS line
-        rect m1 [expr {$cx - 0.08}] 21.60 [expr {$cx + 0.08}] 22.42
-        # drain across to the inl or inr column
-        rect m1 $in1 23.10 $in2 23.26
-        # gate up to the ISO line on metal2, clear of the isolation pmos's gate pad
-        rect pc $pc1 22.65 [expr {$pc1 + 0.16}] 22.81
-        set gx [expr {$pc1 + 0.08}]
-        sense_via 1 $gx 22.73 v
-        # metal1 area, 0.18 from the source, the drain and the input column
-        rect m1 [expr {$gx - 0.135 + 0.005 * $inward}] 22.58 [expr {$gx + 0.135 + 0.005 * $inward}] 22.92
-        rect m2 [expr {$gx - 0.11}] 22.58 [expr {$gx + 0.11}] 24.33
-        sense_via 2 $gx 24.18 v
+    # pull-downs XMPDL and XMPDR; the 0.15 channel widens to the contacts
+    set y 23.27
+    foreach {pad1 narrow gate pad2} {1.30 1.60 1.67 1.87 3.59 3.89 3.96 4.16} {
+        rect ndiff $pad1 $y [expr {$pad1 + 0.30}] [expr {$y + 0.30}]
+        rect ndiff $narrow [expr {$y + 0.07}] [expr {$narrow + 0.27}] [expr {$y + 0.22}]
+        rect ndiff $pad2 $y [expr {$pad2 + 0.30}] [expr {$y + 0.30}]
+        rect poly $gate [expr {$y - 0.11}] [expr {$gate + 0.13}] [expr {$y + 0.76}]
+        rect poly [expr {$gate - 0.08}] [expr {$y + 0.46}] [expr {$gate + 0.22}] [expr {$y + 0.76}]
+        rect pc [expr {$gate - 0.01}] [expr {$y + 0.53}] [expr {$gate + 0.15}] [expr {$y + 0.69}]
+        rect ndc [expr {$pad1 + 0.07}] [expr {$y + 0.07}] [expr {$pad1 + 0.23}] [expr {$y + 0.23}]
+        rect ndc [expr {$pad2 + 0.07}] [expr {$y + 0.07}] [expr {$pad2 + 0.23}] [expr {$y + 0.23}]
+        sense_stack [expr {$gate + 0.07}] [expr {$y + 0.61}] 1 3
+        rect m1 [expr {$gate - 0.08}] [expr {$y + 0.46}] [expr {$gate + 0.22}] [expr {$y + 0.77}]
+        rect m3 [expr {$gate - 0.04}] [expr {$y + 0.46}] [expr {$gate + 0.18}] 24.37
     }
-    # VSS line for both pull-downs and the upper dummy, to the VSS strap on the left
-    rect m3 0.25 21.60 5.51 21.90
-    sense_stack 0.43 21.75 1 4
-    sense_stack 5.33 21.75 1 3
+    rect m1 1.05 [expr {$y + 0.07}] 1.58 [expr {$y + 0.23}]
+    rect m1 1.89 22.82 2.15 [expr {$y + 0.28}]
+    rect m1 3.61 22.82 3.87 [expr {$y + 0.28}]
+    rect m1 4.18 [expr {$y + 0.07}] 4.71 [expr {$y + 0.23}]
     # inl and inr
     rect m1 1.05 22.14 1.25 24.45
     rect m1 4.51 22.14 4.71 24.45
     rect m1 1.02 22.14 1.28 22.30
     rect m1 4.48 22.14 4.74 22.30
 
-    # ISO line
+    # ISO line and its branch to XMCLR
     rect m3 0 24.07 $width 24.37
+    rect m3 4.57 4.80 4.83 24.37
+    sense_stack 2.06 4.95 1 3
+    rect m3 1.88 4.80 4.83 5.10
+    # qs from XMCLR
+    sense_via 1 3.20 5.22 h
+    rect m2 3.05 5.11 4.91 5.33
+    rect m2 4.69 1.48 4.91 5.33
 
     # isolation pmos XMISL and XMISR in the VDD well
     set y 24.22
@@ -667,31 +675,27 @@ proc draw_sense_amp {} {
     sense_via 1 5.28 2.49 h
     sense_via 1 5.29 6.70 v
     rect m2 5.17 2.38 5.40 6.85
-    sense_via 1 1.95 2.47 h
+    sense_via 1 1.44 2.49 h
     sense_via 1 1.45 6.70 v
-    rect m2 1.33 2.36 1.56 6.85
-    rect m2 1.33 2.36 2.10 2.58
+    rect m2 1.33 2.38 1.56 6.85
     # qs
     sense_via 1 4.80 1.59 v
-    rect m2 0.87 1.48 4.91 1.70
-    sense_via 1 0.98 2.47 v
-    rect m2 0.87 1.48 1.09 2.62
-    # qn, over the nand3 to x3 and up to x5
-    sense_via 1 1.92 3.07 v
-    rect m2 1.81 2.96 4.43 3.18
+    rect m2 0.37 1.48 4.91 1.70
+    sense_via 1 0.48 2.49 v
+    rect m2 0.37 1.48 0.59 2.64
+    # qn
+    sense_via 1 0.96 2.04 h
+    rect m2 0.85 1.93 4.43 2.15
+    sense_via 1 3.39 2.49 v
+    rect m2 3.28 1.93 3.50 2.64
     sense_via 1 4.32 2.49 v
-    rect m2 4.21 2.34 4.43 3.18
-    sense_via 1 2.36 5.855 v
-    rect m2 2.25 2.96 2.47 6.005
+    rect m2 4.21 1.93 4.43 2.64
     # Q down to the bottom edge
-    sense_stack 2.92 5.855 1 3
-    rect m3 2.77 0 3.07 6.005
-    # ISO_B from the top edge to x4's third input, on metal4 midway between the
-    # VSS and VDD straps, which would otherwise double its capacitance
-    sense_stack 0.47 2.47 1 3
-    rect m3 0.36 2.36 2.16 2.58
-    sense_via 3 2.05 2.47 v
-    rect m4 1.95 2.32 2.15 $height
+    rect m1 2.81 0.99 3.03 1.29
+    rect m2 2.75 0.80 3.09 1.25
+    rect via1 2.82 1.04 3.02 1.24
+    rect via2 2.82 1.04 3.02 1.24
+    rect m3 2.77 0 3.07 1.25
 
     # supply straps and stacks
     rect m4 0.18 0 0.78 $height
@@ -706,11 +710,10 @@ proc draw_sense_amp {} {
     port_on BLB 2 m2 4.18 25.40 4.46 25.60 signal input
     port_on SAE 3 m3 0 25.30 0.30 25.60 signal input
     port_on ISO 4 m3 0 24.07 0.30 24.37 signal input
-    port_on ISO_B 5 m4 1.95 25.30 2.15 25.60 signal input
-    port_on Q 6 m3 2.77 0 3.07 0.30 signal output
-    port_on VDD 7 m4 3.30 25.00 3.90 25.60 power inout
-    port_on VDDP 8 m4 4.98 25.00 5.58 25.60 power inout
-    port_on VSS 9 m4 0.18 25.00 0.78 25.60 ground inout
+    port_on Q 5 m3 2.77 0 3.07 0.30 signal output
+    port_on VDD 6 m4 3.30 25.00 3.90 25.60 power inout
+    port_on VDDP 7 m4 4.98 25.00 5.58 25.60 power inout
+    port_on VSS 8 m4 0.18 25.00 0.78 25.60 ground inout
 
     select clear
     cell_finish dubhe_sense_amp $width $height
@@ -752,12 +755,6 @@ proc draw_column {} {
     rect m4 1.86 $write_bottom 2.46 $cells_top
     rect m4 3.30 0 3.90 $height
     rect m4 4.98 0 5.58 $write_top
-    # ISO_B from the write driver's line down to the sense amplifier's latch, between
-    # the VSS and VSSA straps over the write driver
-    rect m4 1.95 $sense_top 2.15 [expr {$sense_top + 0.50}]
-    rect m4 1.14 [expr {$sense_top + 0.30}] 2.15 [expr {$sense_top + 0.50}]
-    rect m4 1.14 [expr {$sense_top + 0.30}] 1.44 [expr {$write_bottom + 6.72}]
-    cut_at via3 1.29 [expr {$write_bottom + 6.57}]
 
     # ports, labelled in this cell on metal drawn here
     port_on BL 1 m2 1.30 [expr {$height - 0.3}] 1.58 $height signal

@@ -95,7 +95,7 @@ def sweep_deck(switch):
             "vpaths_vdd paths_vdd vdd 0", "vpaths_vssa paths_vssa vssa 0",
             "xprecharge paths_bl paths_blb 0 paths_vdd dubhe_precharge",
             "xwrite paths_bl paths_blb 0 0 0 0 paths_vssa 0 0 dubhe_write_driver",
-            "xsense paths_bl paths_blb 0 vddc 0 paths_q paths_vdd 0 0 dubhe_sense_amp",
+            "xsense paths_bl paths_blb 0 vddc paths_q paths_vdd 0 0 dubhe_sense_amp",
             "vswitch_vdd switch_vdd vdd 0", "vswitch_vssa switch_vssa vssa 0",
             "xswitch switch_vdd 0 switch_vssa 0 vddc 0 dubhe_power_switch",
             ".control", "set num_threads=1",

@@ -22,5 +22,5 @@ xcell15 BL BLB WL[15] VDD VSSA VSS dubhe_bitcell
 
 xprecharge BL BLB PCH_B VDD dubhe_precharge
 xwrite BL BLB D WEN CLK VDDP VSSA VSS ISO_B dubhe_write_driver
-xsense BL BLB SAE ISO ISO_B Q VDD VDDP VSS dubhe_sense_amp
+xsense BL BLB SAE ISO Q VDD VDDP VSS dubhe_sense_amp
 .ends dubhe_column

@@ -39,7 +39,7 @@ rblb VDD BLB 1
 .subckt dubhe_write_driver BL BLB D WEN CLK VDDP VSSA VSS ISO_B
 rpull BL VSSA 4g
 .ends
-.subckt dubhe_sense_amp BL BLB SAE ISO ISO_B Q VDD VDDP VSS
+.subckt dubhe_sense_amp BL BLB SAE ISO Q VDD VDDP VSS
 rleak VDD VSS 8g
 .ends
 .subckt dubhe_power_switch VDD VDDP VSSA VSS HDR_B FTR

@@ -8,10 +8,9 @@ C {ipin.sym} -300 -600 0 0 {name=p1 lab=BL}
 C {ipin.sym} -300 -560 0 0 {name=p2 lab=BLB}
 C {ipin.sym} -300 -520 0 0 {name=p3 lab=SAE}
 C {ipin.sym} -300 -500 0 0 {name=p101 lab=ISO}
-C {ipin.sym} -300 -480 0 0 {name=p123 lab=ISO_B}
-C {opin.sym} -300 -460 0 0 {name=p4 lab=Q}
-C {iopin.sym} -300 -440 0 0 {name=p102 lab=VDD}
-C {iopin.sym} -300 -420 0 0 {name=p5 lab=VDDP}
+C {opin.sym} -300 -480 0 0 {name=p4 lab=Q}
+C {iopin.sym} -300 -460 0 0 {name=p102 lab=VDD}
+C {iopin.sym} -300 -440 0 0 {name=p5 lab=VDDP}
 C {iopin.sym} -300 -400 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M7
 l=0.13u
@@ -168,13 +167,9 @@ C {sg13g2_stdcells/sg13g2_nand2_1.sym} 2300 -300 0 0 {name=x3 VDD=VDDP VSS=VSS p
 C {lab_pin.sym} 2240 -320 0 0 {name=p55 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 2240 -280 0 0 {name=p56 sig_type=std_logic lab=qn}
 C {lab_pin.sym} 2360 -300 0 0 {name=p57 sig_type=std_logic lab=qs}
-C {sg13g2_stdcells/sg13g2_nand3_1.sym} 2300 -150 0 0 {name=x4 VDD=VDDP VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 2240 -190 0 0 {name=p58 sig_type=std_logic lab=rn}
-C {lab_pin.sym} 2240 -150 0 0 {name=p59 sig_type=std_logic lab=qs}
-C {lab_pin.sym} 2240 -110 0 0 {name=p124 sig_type=std_logic lab=ISO_B}
-T {ISO_B low forces qn high and Q low while isolated, so Q leaves isolation at 0
-and the first read after wake drives every bit. A gate input sets the state
-as VDDP rises or falls, with no ratio and no pass through balance} 2200 -60 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 2300 -150 0 0 {name=x4 VDD=VDDP VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 2240 -170 0 0 {name=p58 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 2240 -130 0 0 {name=p59 sig_type=std_logic lab=qs}
 C {lab_pin.sym} 2360 -150 0 0 {name=p60 sig_type=std_logic lab=qn}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 2600 -150 0 0 {name=x5 VDD=VDDP VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 2560 -150 0 0 {name=p61 sig_type=std_logic lab=qn}
@@ -195,13 +190,20 @@ C {lab_pin.sym} 1980 320 0 0 {name=p108 lab=ISO}
 C {lab_pin.sym} 2020 350 0 0 {name=p109 lab=inr}
 C {lab_pin.sym} 2020 320 0 0 {name=p110 lab=VDD}
 T {as MISL} 2060 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 450 0 0 {name=MPDL l=0.45u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -300 0 0 {name=MCLR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 -330 0 0 {name=p111 lab=qs}
+C {lab_pin.sym} 2780 -300 0 0 {name=p112 lab=ISO}
+C {lab_pin.sym} 2820 -270 0 0 {name=p113 lab=VSS}
+C {lab_pin.sym} 2820 -300 0 0 {name=p114 lab=VSS}
+T {clears the latch to Q = 0 while isolated, so Q leaves isolation at 0 and the first read after wake drives every bit.
+1 um beats the nand pull-up of 1.12 um at power-down; in sleep its gate tunnels about 0.6 nA into VDDC at ff} 2860 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 450 0 0 {name=MPDL l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 420 0 0 {name=p115 lab=inl}
 C {lab_pin.sym} 1980 450 0 0 {name=p116 lab=ISO}
 C {lab_pin.sym} 2020 480 0 0 {name=p117 lab=VSS}
 C {lab_pin.sym} 2020 450 0 0 {name=p118 lab=VSS}
-T {holds the isolated input at 0: a floating input stopped ngspice at every ISO edge. It only carries the isolation device's off current: the kit's minimum thick-oxide device, since ISO holds it on for the whole sleep and a thin gate would draw tunnelling current from VDDC} 2060 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 570 0 0 {name=MPDR l=0.45u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {holds the isolated input at 0: a floating input stopped ngspice at every ISO edge. Minimum size, it only carries the isolation device's off current} 2060 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 570 0 0 {name=MPDR l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 540 0 0 {name=p119 lab=inr}
 C {lab_pin.sym} 1980 570 0 0 {name=p120 lab=ISO}
 C {lab_pin.sym} 2020 600 0 0 {name=p121 lab=VSS}

@@ -11,12 +11,12 @@ benches/column_rw.py types out benches/column_rw.sp (`make benches`). The column
 | WL[0] to WL[15] | PWL through sg13g2_buf_2, one per row | MIM, 36.5 to 37.8 fF |
 | PCH_B | PWL through sg13g2_buf_8 | MIM, 41.5 fF |
 | WEN | PWL through sg13g2_buf_4 | MIM, 74.0 fF |
-| SAE | PWL through sg13g2_buf_4 | MIM, 161.1 fF |
-| CLK (WCLK) | sg13g2_or2_2 of CLK (sg13g2_buf_4) and WEN | MIM, 47.3 fF |
-| ISO | sg13g2_buf_2, held low | MIM, 108.7 fF |
-| ISO_B | sg13g2_inv_2, held high | MIM, 161.2 fF |
-| VDDP | the macro's power switch, header on | MIM, 1222.0 fF, beside the switch's own decoupling |
-| VSSA | the macro's power switch, footer on | MIM, 1037.4 fF |
+| SAE | PWL through sg13g2_buf_4 | MIM, 160.5 fF |
+| CLK (WCLK) | sg13g2_or2_2 of CLK (sg13g2_buf_4) and WEN | MIM, 46.9 fF |
+| ISO | sg13g2_buf_2, held low | MIM, 157.4 fF |
+| ISO_B | sg13g2_inv_2, held high | MIM, 50.3 fF |
+| VDDP | the macro's power switch, header on | MIM, 1236.7 fF, beside the switch's own decoupling |
+| VSSA | the macro's power switch, footer on | MIM, 1029.9 fF |
 | D | PWL through sg13g2_buf_2 and sg13g2_dlygate4sd1_1 | none: each column has its own |
 | Q | the column | sg13g2_inv_1 and 5 fF |
 | VDD | {vdd} through 1 ohm, 100 pF | none |
@@ -25,7 +25,7 @@ The drivers have the macro's strengths: PCH_B comes through a buf_8 and WEN and 
 
 ## The load values
 
-Each load is fifteen times one column's capacitance on the net. One column's capacitance was measured by sim/column_loads/measure.py on build/extracted/dubhe_column.spice (working tree of 2026-12-27, with the sense amplifier cleared by ISO_B and its input pull-downs thick oxide; the kit's thick-oxide models are loaded beside the thin-oxide ones), and its printed table was typed into benches/column_rw.py:
+Each load is fifteen times one column's capacitance on the net. One column's capacitance was measured by sim/column_loads/measure.py on build/extracted/dubhe_column.spice (working tree of 2026-12-26, with the port ISO_B), and its printed table was typed into benches/column_rw.py:
 
 - wire: the sum of the extracted capacitors on the net, to ground and to every other net;
 - devices: ngspice, the extracted column without its capacitors at an operating point, a 1 V AC source at 1 MHz on the net alone and every other port held, C = -Im(I) / (2 pi f). A control net is measured at both of its levels with every other net idle (precharge on, everything else off, ISO low and ISO_B high; ISO and ISO_B are always set opposite), and the larger is kept; VDDP is measured at VDD and VSSA at 0. Each cell holds 1, the sense latch its cleared state and the write latch 0, with one node of each latch pinned through 1 MH, which is a short at DC and negligible at 1 MHz, since an operating point otherwise settled some latches at their balance point;
@@ -39,15 +39,15 @@ Each figure is the largest of the five locked corners; the corners differ by und
 | WL[1] to WL[14] | 2.132 to 2.133 | 0.349 | 2.520 to 2.521 | fs | 37.8 | 4.97 |
 | WL[15] | 2.049 | 0.349 | 2.437 | fs | 36.5 | 4.88 |
 | PCH_B | 1.213 | 1.559 | 2.772 | ff | 41.5 | 5.21 |
-| SAE | 4.242 | 6.434 | 10.741 | ff | 161.1 | 10.31 |
+| SAE | 4.196 | 6.434 | 10.696 | ff | 160.5 | 10.29 |
 | WEN | 1.311 | 3.425 | 4.931 | sf | 74.0 | 6.97 |
-| CLK | 1.439 | 1.715 | 3.154 | ff | 47.3 | 5.56 |
-| ISO | 2.695 | 4.550 | 7.244 | ff | 108.7 | 8.46 |
-| ISO_B | 6.858 | 3.890 | 10.748 | ff | 161.2 | 10.31 |
-| VDDP | 14.430 | 57.617 | 81.467 | sf | 1222.0 | 28.49 |
-| VSSA | 22.883 | 34.755 | 69.158 | ff | 1037.4 | 26.24 |
+| CLK | 1.411 | 1.715 | 3.126 | ff | 46.9 | 5.54 |
+| ISO | 5.265 | 5.220 | 10.486 | ff | 157.4 | 10.19 |
+| ISO_B | 1.454 | 1.899 | 3.352 | ff | 50.3 | 5.74 |
+| VDDP | 14.758 | 56.761 | 82.432 | sf | 1236.7 | 28.66 |
+| VSSA | 22.409 | 34.755 | 68.683 | ff | 1029.9 | 26.15 |
 
-ISO_B, the write-data latches' reset that the column gained in the working tree of 2026-12-26 and since 2026-12-27 also the sense amplifiers' latch clear, is shared by all sixteen columns and is loaded like ISO. A wordline's device capacitance is that of the column's two access gates, so the fifteen other columns put 30 access gates on it. The measurement took 6 minutes on one thread (`python3 sim/column_loads/measure.py`, 2026-12-26), writing its decks and logs under build/column_loads.
+ISO_B, the write-data latches' reset that the column gained in the working tree of 2026-12-26, is shared by all sixteen columns and is loaded like ISO. A wordline's device capacitance is that of the column's two access gates, so the fifteen other columns put 30 access gates on it. The measurement took 6 minutes on one thread (`python3 sim/column_loads/measure.py`, 2026-12-26), writing its decks and logs under build/column_loads.
 
 Each MIM capacitor is square, sized at the kit's typical 1.5 fF/um2 of plate and 0.04 fF/um of edge (cmim_core) on a 10 nm grid; an AC run of the kit's model gave 37.85 fF at 4.97 um and 1236.68 fF at 28.66 um, as sized. The sign-off's header includes the kit's capacitor library at the cap corner of each locked corner (cap_typ at tt, cap_wcs at ss, cap_bcs at ff), so at ss the loads' plate capacitance is 10% heavier and at ff 10% lighter, as a wire's would be. The kit's cap_cmim has two terminals and no element to the substrate, so a capacitor on VSSA, as on any other net, is simply a capacitor from that net to VSS, and no net needed another kind of load.
 

@@ -2,12 +2,21 @@
 
 ## Failure
 
-With the isolation by clamps, the switch driver, the sense amplifier cleared by ISO_B and the thick-oxide power switch in place, the whole-macro benches that run without the time-step grid stopped with "timestep too small, trouble with node xdrive_clk.net1": func at tt at 482.2 ns and at ss at 483.7 ns, 2 to 4 ns after the edge at which ISO rises for the first power-down (runs func_v5_tt and func_v5_ss), and wake at ss at 345.8 ns, while VDDP fell after the header turned off (run wake_v5_ss), all `signoff sim signoff/dubhe.toml BENCH --corner C -j 1` on the working tree of 2026-12-27. Wake at sf and the wake crossing at sf, 1.08 V, 70 C ran to the end (82.56 and 82.62 ns, run wake_v4_sf).
+With the isolation by clamps, the switch driver, the sense amplifier cleared by ISO_B and the thick-oxide power switch in place, func and wake stopped with "timestep too small, trouble with node xdrive_clk.net1", the bench's clock buffer, in three ways (`signoff sim signoff/dubhe.toml BENCH --corner C -j 1` on the working tree of 2026-12-27, and the first CI attempt of this change):
+
+| Run | Time-step grid | Stopped at | What moved there |
+|---|---|---|---|
+| func at tt and at ss | none | 482.2 and 483.7 ns | 2 to 4 ns after ISO rose for the first power-down |
+| wake at ss | none | 345.8 ns | VDDP falling, 166 ns after the header turned off |
+| func at sf, header typed 240 um in a copy | 50 ps to 4 ns, 0.5 ns to 40 ns | 661.65 ns | VDDP falling: the step before it ran from 565.8 to 661.6 ns, after the grid's last point |
+| func at sf (first CI attempt) | the same | 0.100001 s, printed to six digits | the first wake or the reads after it |
+
+Wake at sf and the wake crossing at sf, 1.08 V, 70 C ran to the end without the grid (82.56 and 82.62 ns).
 
 ## Cause
 
-Not found. Each failing deck, cut short at 0.7 or 1.5 us by its stop time or by a `stop when`, ran past the failing point, with the sense amplifiers' input pull-downs thin or thick oxide, with a stronger VDDP discharge and with or without the grid, so the failure follows the exact step history of the whole run and could not be reproduced in a shorter one. The place matches the design notes Non-convergence when ISO falls and Non-convergence while VDDP powers up: many gates pass through their high-gain region at once while ISO or VDDP moves, and the step that ngspice chose does not converge.
+ngspice takes a long step while VDDP is still moving and cannot converge at its end, as in the design notes Non-convergence when ISO falls and Long steps on the extracted macro. The thick-oxide switch makes VDDP move for longer: its decoupling grew from 15 to 24 pF (design review C4), the 0.3 um discharge device empties it through the periphery's high-gain region for hundreds of nanoseconds after the header turns off, and the thick-oxide header charges it in 20 to 30 ns at wake instead of a few. Each failing deck ran past its failing point when cut short by a stop time or a `stop when`, so the failure follows the whole run's step history and no shorter deck reproduced it.
 
 ## Fix
 
-func and wake carry the time-step grid again (breakpoints every 50 ps for 4 ns after each sequencer step, then every 0.5 ns to 40 ns), which the design note Wake at ss stops with the flow's sequencer netlist had removed for run time. The macro is unchanged. The cost is run time: func took 57.7 minutes under CI's load with the grid against 38.8 without it (design note Bench run times).
+func and wake carry the time-step grid again, which the design note Wake at ss stops with the flow's sequencer netlist had removed for run time, with a tail of breakpoints every 4 ns from 40 to 800 ns after each sequencer step, so that no step is longer than 4 ns while VDDP moves. The other benches keep their grid unchanged. The macro is unchanged. The cost is run time, given in doc/run_times.md from the final CI run.
