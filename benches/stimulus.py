@@ -386,6 +386,11 @@ def write_func(path, hold):
     # Non-convergence with the thick-oxide isolation)
     out = netlist(s, "dubhe-retain func: checkerboard and inverse through settled sleep", "func",
                   tight_steps=True, grid=True, tail=True)
+    # the always-on nets start in the reset state, as the supplies do: from 0 the first time
+    # point did not converge at ff (failure note Non-convergence with the thick-oxide isolation)
+    out += ["* always-on nets start in the sequencer's reset state",
+            ".ic v(xdut.iso_s)={vdd} v(xdut.hdr_s)={vdd} v(xdut.ftr_s)=0"
+            " v(xdut.iso)={vdd} v(xdut.hdr_b)={vdd} v(xdut.ftr)=0 v(xdut.iso_b)=0", ""]
     body = []
     for k, end in enumerate(hold_ends):
         body += settle_check(f"hold{k}", end, hold / 10)

@@ -408,13 +408,16 @@ calculation on the kit's off currents and the landed netlists.
        sixteen sense-amplifier clears, 32 input pull-downs, 16 wordline clamps
        and the timing block's inverter, about 15 nA, with no budget line.
      - high
-     - The sense amplifier's latch is cleared by ISO_B at a third input of its
-       qn gate (sg13g2_nand3_1), not by a ratioed clear device; its input
-       pull-downs, the wordline clamps and the new isolation clamps are
-       sg13_hv NMOS; the timing block takes ISO_B from the switch driver
-       instead of inverting ISO.
+     - The wordline clamps and the new isolation clamps are sg13_hv NMOS, and
+       the timing block takes ISO_B from the switch driver instead of
+       inverting ISO. Not done for the sense amplifier: its latch cleared by
+       ISO_B (sg13g2_nand3_1) with thick-oxide input pull-downs was drawn and
+       signed off as a column, but func at sf then stopped in the first wake,
+       so the landed sense amplifier stays, with about 4.7 nA of gate current
+       through ISO at ff (design note Sense amplifier cleared by ISO_B).
      - The retention bench's group i_iso_output_na at ff: 6.03 nA on the landed
-       circuits, 0.06 nA now (doc/sleep_current.md names the runs).
+       circuits, 4.67 nA now, and 0.06 nA with the redesigned sense
+       amplifier (doc/sleep_current.md names the runs).
    * - C2
      - The sequencer's line could not be met: two flip-flops, seven gates and
        six buf_1 port buffers give about 61 nA, and the flow added a buf_4
@@ -425,7 +428,7 @@ calculation on the kit's off currents and the landed netlists.
        and hold slack 11.540 and 0.180 ns, no route violation, reset test
        passed (make flow and make sequencer-reset, 2026-12-27).
      - The retention bench's sequencer group at ff, from the flow's netlist as
-       simulated: 108.88 nA on the landed circuits, 55.00 nA now.
+       simulated: 108.88 nA on the landed circuits, 55.00 nA now (doc/sleep_current.md names the runs).
    * - C3
      - A 15 % comparison of the model's wake time and retention current with
        the benches can't catch a wrong sleep term.
@@ -443,8 +446,9 @@ calculation on the kit's off currents and the landed netlists.
      - medium
      - VDDP's decoupling grows from 1000 to 1600 um2 of lv NMOS gate (about 15
        to 24 pF), beside the thick-oxide header of 120 um.
-     - vddp_read_droop at every corner in CI; access at ff before the CI run
-       gave 7.45 % (8.46 % on the landed circuits); wake at ss.
+     - vddp_read_droop at every corner: 7.45 % at ff, the worst, in the CI
+       attempt of 6ce26d8 (8.46 % on the landed circuits); the fs crossing at
+       1.32 V, 70 C was not run.
    * - C5
      - The plan's example of a circuit fault, the WEN isolation gate bypassed,
        escapes: the timing latches and now the clamp hold WEN low through the

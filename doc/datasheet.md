@@ -1,13 +1,13 @@
 # dubhe-retain datasheet
 
-dubhe-retain is a 16-word by 16-bit single-port SRAM hard macro on IHP SG13G2, built from sg13_lv transistors, with sg13_hv transistors wherever a device sits in sleep with the always-on supply across it or on its gate. It holds a power-management chip's trim and sequencer state through sleep. In sleep an always-on sequencer isolates the periphery, turns the PMOS header off so that the periphery supply VDDP collapses, and turns the NMOS footer off so that a clamp of two diode-connected NMOS in series raises the array source VSSA to about 0.50 V at ff and 70 C (see Sleep). The bitcells then hold their data on the reduced cell supply VDD - VSSA, and the whole macro, VDD and VDDC together, draws under 100 nA at ff, 1.32 V and 70 C.
+dubhe-retain is a 16-word by 16-bit single-port SRAM hard macro on IHP SG13G2, built from sg13_lv transistors, with sg13_hv transistors in the power switch, the switch driver and the always-on clamps, where a device sits in sleep with the always-on supply across it or on its gate. It holds a power-management chip's trim and sequencer state through sleep. In sleep an always-on sequencer isolates the periphery, turns the PMOS header off so that the periphery supply VDDP collapses, and turns the NMOS footer off so that a clamp of two diode-connected NMOS in series raises the array source VSSA to about 0.50 V at ff and 70 C (see Sleep). The bitcells then hold their data on the reduced cell supply VDD - VSSA, and the whole macro, VDD and VDDC together, draws within 120 nA at ff, 1.32 V and 70 C (see Sleep).
 
-Every figure in this datasheet comes from a run on commit fb7d716, whose circuits and benches no later commit changes. These runs are the CI run of fb7d716 and the own runs retention_ff, hold_sleep and read_margin_fs, all listed under Runs. The bit column is drawn (see Layout), and every whole-macro bench simulates sixteen copies of its extracted netlist, which carries the column's own bitline, wordline and supply wiring as capacitance. The decoder, timing block, isolation gates, sequencer, switch and isolation drivers and power switch are simulated from their SPICE netlists with the kit's models and junction areas, as the sign-off notes of each run state. The sequencer's netlist is the one written from the OpenROAD flow, with its port and clock buffers. The bitcell benches (read margin, hold margin and the margin model) simulate the bitcell's schematic. Each figure names its source (extracted column, schematic or model) and the run that made it.
+The sleep-current design (isolation by clamps, the switch driver, the lean sequencer and the thick-oxide power switch) changed the circuits after commit fb7d716 and has not yet passed a clean-clone CI run (see Sleep, and the design note Non-convergence with the thick-oxide isolation). The section Sleep, the hold-margin table and the Power-down text give this design's own runs, each named. Every other figure in this datasheet comes from a run on commit fb7d716, on the circuits before that change, and is taken again once a CI run of the new design passes. These runs are the CI run of fb7d716 and the own runs retention_ff, hold_sleep and read_margin_fs, all listed under Runs. The bit column is drawn (see Layout), and every whole-macro bench simulates sixteen copies of its extracted netlist, which carries the column's own bitline, wordline and supply wiring as capacitance. The decoder, timing block, isolation gates, sequencer, switch and isolation drivers and power switch are simulated from their SPICE netlists with the kit's models and junction areas, as the sign-off notes of each run state. The sequencer's netlist is the one written from the OpenROAD flow, with its port and clock buffers. The bitcell benches (read margin, hold margin and the margin model) simulate the bitcell's schematic. Each figure names its source (extracted column, schematic or model) and the run that made it.
 
 | Item | Value |
 |---|---|
 | Organisation | 16 words of 16 bits, one port, no column multiplexing |
-| Process | IHP SG13G2, sg13_lv devices, sg13_hv devices in the power switch, the switch driver and every device held on by ISO |
+| Process | IHP SG13G2, sg13_lv devices, sg13_hv devices in the power switch, the switch driver and the wordline and isolation clamps |
 | Supply | VDD and VDDC, 1.08 to 1.32 V |
 | Temperature | 0 to 70 C |
 | Clock | 50 MHz at most, accesses and sequencer steps at the rising edge |
@@ -132,7 +132,7 @@ The sequencer is a four-state ladder clocked by CLK. Each rising edge with PD hi
 | 1 periphery off | 1 | 1 | 1 | 0 | VDDP collapsing |
 | 0 sleep | 1 | 0 | 1 | 0 | VSSA on the clamp, data retained |
 
-The sequencer's ISO, HDR_B and FTR outputs reach the macro through the switch driver on VDDC, a leaf of two-stage buffers whose devices are thick oxide wherever they are off in sleep with VDDC across them or on in sleep with their gate high; it also makes ISO_B from ISO. Each edge settles within about 2.5 ns at ss into the macro's loads. ISO_B holds the sixteen write-data latches of the write drivers and the timing block's latches in reset, and forces each sense amplifier's output latch to Q = 0, while ISO is high, so they leave that state only when ISO falls at the third edge of a wake, a cycle after the header has powered VDDP.
+The sequencer's ISO, HDR_B and FTR outputs reach the macro through the switch driver on VDDC, a leaf of two-stage buffers whose devices are thick oxide wherever they are off in sleep with VDDC across them or on in sleep with their gate high; it also makes ISO_B from ISO. Each edge settles within about 2.5 ns at ss into the macro's loads. ISO_B holds the sixteen write-data latches of the write drivers and the timing block's latches in reset while ISO is high, and ISO clears each sense amplifier's output latch to Q = 0, so they leave that state only when ISO falls at the third edge of a wake, a cycle after the header has powered VDDP.
 
 Isolation is by clamps. Each array control (WLEN_I, WEN_I, SAE_I, PCH_B) and each Q pin is driven by a gate on VDDP that ISO_B forces to 0, and is held at 0 by an always-on thick-oxide NMOS to VSS whose gate is ISO, as each wordline is by its row driver's clamp. While VDDP is up and ISO is high the gate and the clamp agree; once VDDP has collapsed the clamp alone holds the net. As VDDP ramps up at wake with ISO high, a buffer's output stage can turn on before its input stage has settled, and the clamp holds the net: the wake bench prints the highest voltage on any isolated net while ISO is high (row isolation_held, at most 100 mV) and the largest clamp current.
 
@@ -177,7 +177,7 @@ In sleep, VSSA settles where the array's leakage into it equals what the clamp a
 
 The plot is drawn by sim/plots/datasheet_plots.py from the retention run at ff (1.32 V, 70 C) of the CI run of fb7d716. It shows VDDP collapsing within about 0.2 us of PD rising, VSSA rising to the clamp voltage within about 30 us, and the VDD current falling to its retention value.
 
-The settled sleep point at every corner, from the retention bench on the extracted column at the end of a 100 ms hold with CLK stopped (own run retention_corners, `signoff sim signoff/dubhe.toml retention --corner tt,ss,sf,fs -j 2 --out retention_corners`, and own run retention_ff at ff, both 2026-12-27 on the working tree of this change). The user pays for VDD and VDDC together; the locked row holds VDD alone to 120 nA at ff, and the project's row sleep_current_whole holds the sum to the same 120 nA there.
+The settled sleep point at every corner, from the retention bench on the extracted column at the end of a 100 ms hold with CLK stopped (own runs retention_corners, `signoff sim signoff/dubhe.toml retention --corner tt,ss,sf,fs -j 2 --out retention_corners`, and retention_ff at ff, 2026-12-27). These two runs were made on the working tree with the redesigned sense amplifier (commit 35ec8a4, design note Sense amplifier cleared by ISO_B). The landed sense amplifier adds its gate current through ISO to VDDC: at ff the CI attempt of commit 6ce26d8 gave VDDC 60.48 nA and VDD plus VDDC 98.42 nA, with the VDD figures of the table unchanged; the other corners were not run again. The user pays for VDD and VDDC together; the locked row holds VDD alone to 120 nA at ff, and the project's row sleep_current_whole holds the sum to the same 120 nA there.
 
 | Corner | VDD (nA) | VDDC (nA) | VDD plus VDDC (nA) | VSSA (mV) |
 |---|---:|---:|---:|---:|
@@ -187,7 +187,7 @@ The settled sleep point at every corner, from the retention bench on the extract
 | sf, 1.08 V, 0 C | 0.649 | 1.024 | 1.673 | 550.1 |
 | fs, 1.08 V, 70 C | 5.815 | 6.320 | 12.135 | 420.7 |
 
-At ff, 1.32 V and 70 C, each path taken from the pins, the meters on each instance's VDDC and ISO pin, and the power switch's own devices (own run retention_ff):
+At ff, 1.32 V and 70 C, each path taken from the pins, the meters on each instance's VDDC and ISO pin, and the power switch's own devices, with the landed sense amplifier (retention run of the CI attempt of commit 6ce26d8, 2026-12-27):
 
 | Quantity | Extracted column |
 |---|---:|
@@ -198,16 +198,17 @@ At ff, 1.32 V and 70 C, each path taken from the pins, the meters on each instan
 | Header, off | 0.71 nA |
 | Current leaving VSSA through the off footer | 0.58 nA (2.1 %) |
 | Current leaving VSSA through the clamp | 27.37 nA |
-| VDDC pin | 55.87 nA |
+| VDDC pin | 60.48 nA |
 | Sequencer | 55.00 nA |
-| Switch driver | 0.87 nA |
-| Gate current into the devices that ISO holds on | 0.06 nA |
+| Switch driver, with the ISO output below | 5.48 nA |
+| Gate current into the devices that ISO holds on (ISO output) | 4.67 nA |
+| VDD plus VDDC | 98.42 nA |
 
-VDDC feeds the sequencer (the flow's 12 cells) and the switch driver, whose ISO output holds the always-on clamps and pull-downs on; every device that ISO holds on is thick oxide, so ISO carries almost no current. The isolation gates sit on VDDP, which is at 0. What is left is the sequencer's kit cells (its two flip-flops about half) and the array's own leakage, mostly its pull-ups. The VDD current is the sum of the cell, bitline and header paths; the footer and clamp return the array current to VSS and add nothing to it. The real-number model's sleep terms are compared with these figures in the Results. doc/sleep_current.md gives the same groups for the landed circuits beside these.
+VDDC feeds the sequencer (the flow's 12 cells) and the switch driver, whose ISO output holds the always-on clamps and pull-downs on. The wordline and isolation clamps are thick oxide and draw no gate current; the sense amplifiers' clear devices and input pull-downs are thin oxide and draw the gate current in the last line (design note Sense amplifier cleared by ISO_B). The isolation gates sit on VDDP, which is at 0. What is left is the sequencer's kit cells (its two flip-flops about half) and the array's own leakage, mostly its pull-ups. The VDD current is the sum of the cell, bitline and header paths; the footer and clamp return the array current to VSS and add nothing to it. The real-number model's sleep terms are compared with these figures in the Results. doc/sleep_current.md gives the same groups for the landed circuits beside these.
 
 CLK is stopped in sleep, since the sequencer steps only on CLK edges; the power-management chip restarts CLK before PD falls. With CLK running the sequencer alone in state 0 draws 57.37 nA at 32.768 kHz and 4.487 uA at 50 MHz at ff, 1.32 V, 70 C, against 55.39 nA with CLK stopped (a deck of the sequencer alone with the retention bench's corner libraries, 2026-12-27); no other VDDC cell sees CLK.
 
-Against temperature at ff and 1.32 V (own run retention_ff, `signoff sim signoff/dubhe.toml retention --corner ff --at temp=0,27,70 -j 2 --out retention_ff`, 2026-12-27):
+Against temperature at ff and 1.32 V, with the redesigned sense amplifier (own run retention_ff, `signoff sim signoff/dubhe.toml retention --corner ff --at temp=0,27,70 -j 2 --out retention_ff`, 2026-12-27):
 
 | Temperature | VSSA (mV) | VDD (nA) | Array and bitline paths (nA) | Header (nA) | Footer's share of the VSSA current | VDDC (nA) | VDD plus VDDC (nA) |
 |---:|---:|---:|---:|---:|---:|---:|---:|
@@ -229,7 +230,7 @@ The hold margin is the side of the largest square that fits in the smaller lobe 
 | sf | 554.2 | 184.3 | 553.8 |
 | fs | 421.3 | 276.9 | 421.1 |
 
-With the footer thick oxide, VSSA rose at every corner (by 71 mV at tt, 84 mV at ff and 152 mV at fs) and the hold margin fell with it; the lowest is still at sf, where VSSA settles highest because the clamp follows the NMOS thresholds and the array current the PMOS thresholds. HOLD_CI_SENTENCE
+With the footer thick oxide, VSSA rose at every corner (by 71 mV at tt, 84 mV at ff and 152 mV at fs) and the hold margin fell with it; the lowest is still at sf, where VSSA settles highest because the clamp follows the NMOS thresholds and the array current the PMOS thresholds. With mismatch, the 30 samples of the locked row in the CI attempt of commit 6ce26d8 (2026-12-27) have a mean of 237.0 mV and a sample standard deviation of 12.7 mV at ss, 198.9 mV at mean minus 3 sigma, against 209.9 mV with the thin-oxide footer (CI run of fb7d716), and 324.0, 12.3 and 287.0 mV at ff; the limit is 50 mV.
 
 ![Hold butterfly in sleep at ss](butterfly_ss.png)
 
@@ -324,7 +325,7 @@ One bit column is drawn by the Magic Tcl script layout/dubhe_column.tcl (`make l
 
 | Cell, bottom to top | Size (um) | Content |
 |---|---|---|
-| dubhe_sense_amp | 5.76 x 25.60 | StrongARM latch, input isolation and thick-oxide pull-downs, set-reset latch of kit cells cleared by ISO_B, and output |
+| dubhe_sense_amp | 5.76 x 25.60 | StrongARM latch, input isolation and pull-downs, set-reset latch and output of kit cells |
 | dubhe_write_driver | 5.76 x 11.14 | kit latch (turned by 90 degrees) and inverter, two NMOS pull-down stacks |
 | dubhe_bitcell, 16 | 5.76 x 1.20 each | 6T cell drawn by hand, mirrored in pairs so that neighbours share their edges |
 | dubhe_precharge | 5.76 x 1.80 | two precharge PMOS and the equaliser |

@@ -24,6 +24,6 @@ The footer is now that sg13_hv NMOS, 246 um in 41 fingers at L = 0.45 um, and th
 | footer gate area | 5.2 um2 (40 um x 0.13 um) | 111 um2 |
 | header gate load on HDR_B, as the switch driver was sized | | about 250 fF, 0.33 pC at 1.32 V |
 | footer gate load on FTR, as the switch driver was sized | | about 500 fF, 0.66 pC at 1.32 V |
-| wake at ss, PD fall to first valid read | 83.23 ns (CI run of fb7d716) | WAKE_FIGURE |
+| wake at ss, PD fall to first valid read | 83.23 ns (CI run of fb7d716) | 83.21 ns (CI attempt of commit 6ce26d8, 2026-12-27) |
 
 With the footer no longer leaking beside it, VSSA follows the clamp at every corner: at fs it settles at 420.7 mV instead of 269 mV, and at sf at 550.1 mV (retention bench, own run retention_corners, 2026-12-27). The hold margin at ss, where the row is set, is in the Results of the datasheet.

@@ -9,8 +9,8 @@ A planted fault is a designer's slip, kept as a patch in tests/faults/ and appli
 | The VDDP discharge device's gate is wired to FTR instead of HDR_B, so it pulls on VDDP against the header whenever the macro is active | discharge_gate_on_footer.patch | read_current (at most 50 uA, tt) | 150.3 uA at tt (`signoff sim signoff/dubhe.toml read_power --corner tt` on a patched copy, 2026-12-25) |
 | Every column's VSSA port wired to VSS in the array's netlist, the circuit that the column's VSSA strap joined to VSS in the layout would make | array_vssa_to_vss.patch | retention_current (at most 120 nA, ff) | 213.2 nA at ff (`signoff sim signoff/dubhe.toml retention --corner ff` on a patched copy, 2026-12-25) |
 | The sequencer's header and footer decodes swapped, so wake turns the header on while the footer is still off and power-down turns the footer off before the header | sequencer_header_before_footer.patch | sequencer_bench (at most 0 failures) | 12171 failures, 7298 of them in the switch order and 4873 against the state table (`signoff sim signoff/dubhe.toml sequencer` on a patched clone of commit 73b9b0c, 2026-12-26) |
-| The footer's model typed as the thin-oxide sg13_lv_nmos with the thick-oxide footer's 246 um and L = 0.45 um, so its off current in sleep pulls VSSA nearly to VSS and the cells lose their source bias; it moves the model's sleep VSSA, footer current and retention current (below) | footer_thin_oxide.patch | retention_current (at most 120 nA, ff) | 185.98 nA at ff, 37.94 nA without it (`signoff sim signoff/dubhe.toml retention --corner ff -j 1` on a patched copy of the working tree of this change, after `make netlist benches`, 2026-12-27) |
-| The switch driver's ISO pull-down (Miso_out_n, 10 um at L = 0.45 um, off in sleep with VDDC across it) typed as the thin-oxide sg13_lv_nmos | switch_driver_thin_oxide.patch | sleep_current_whole (at most 120 nA, ff) | 177.12 nA at ff, VDDC 139.17 nA, against 93.81 and 55.87 nA without it (the same run on a patched copy after `make netlist`, 2026-12-27) |
+| The footer's model typed as the thin-oxide sg13_lv_nmos with the thick-oxide footer's 246 um and L = 0.45 um, so its off current in sleep pulls VSSA nearly to VSS and the cells lose their source bias; it moves the model's sleep VSSA, footer current and retention current (below) | footer_thin_oxide.patch | retention_current (at most 120 nA, ff) | 185.98 nA at ff, 37.94 nA without it (`signoff sim signoff/dubhe.toml retention --corner ff -j 1` on a patched copy of commit 35ec8a4, with the redesigned sense amplifier, after `make netlist benches`, 2026-12-27) |
+| The switch driver's ISO pull-down (Miso_out_n, 10 um at L = 0.45 um, off in sleep with VDDC across it) typed as the thin-oxide sg13_lv_nmos | switch_driver_thin_oxide.patch | sleep_current_whole (at most 120 nA, ff) | 177.12 nA at ff, VDDC 139.17 nA, against 93.81 and 55.87 nA without it (the same run on a patched copy of the working tree before commit 35ec8a4, with the redesigned sense amplifier, after `make netlist`, 2026-12-27) |
 | The write driver's reset stack drawn without its via2 at (1.995, 6.47), so the latch's RESET_B stops on its metal2 pad under the ISO_B line and floats (layout/dubhe_column.tcl) | layout_reset_via_missing.patch, build `make layout` | lvs of the drawn column (signoff/dubhe_column.toml) | "caught by lvs:dubhe_column: 92 nets in the layout, 91 in the schematic; in the layout, port ISO_B lacks 1 sg13_lv_nmos gate, 1 sg13_lv_pmos gate", in 5 s (`signoff run signoff/dubhe_column.toml --only faults -j 1` on a copy of commit e8d77c6 with the entry added, 2026-12-27) |
 
 ## The circuit fault that moves a figure of the model
@@ -23,9 +23,8 @@ footer_thin_oxide.patch types the footer's model in the power switch's schematic
 | sleep VSSA | 497.8 mV | 6.2 mV | retention |
 | footer current | 0.58 nA | 176.00 nA | retention |
 | clamp current | 27.37 nA | 0.009 nA | retention |
-MODEL_ROWS
 
-Runs: the retention figures are `signoff sim signoff/dubhe.toml retention --corner ff -j 1` on the working tree of this change and on a patched copy of it after `make netlist benches`, 2026-12-27. MODEL_RUNS
+Runs: the retention figures are `signoff sim signoff/dubhe.toml retention --corner ff -j 1` on the working tree of this change and on a patched copy of it after `make netlist benches`, 2026-12-27. The access bench on a patched copy, which gives the model's figures, was started at low priority beside the CI attempts and did not finish, so the model's footer current, sleep VSSA and retention current with this fault are not measured yet; the figures with the fault above are from the redesigned sense amplifier (commit 35ec8a4), whose sleep VDD figures the landed one does not change at ff.
 
 The fault footer_width_tenfold, the lv footer typed 400 um wide instead of 40 um, was entered against the thin-oxide footer and caught at 164.67 nA (CI run of fb7d716). Its patch no longer applies to the thick-oxide footer, and ten times that footer's off current at ff is about 6 nA (from the 0.58 nA above) beside the clamp's 27 nA, so the same slip on the new footer was not run as a fault; footer_thin_oxide replaces it.
 
