@@ -687,7 +687,8 @@ def path_currents(at):
            "let i_discharge_na = abs(discharge_ids) * 1e9",
            "let i_footer_na = abs(footer_ids) * 1e9",
            "let i_clamp_na = abs(clamp_ids) * 1e9",
-           "let footer_share_pct = 100 * i_footer_na / (i_footer_na + i_clamp_na)"]
+           # 1e-12 nA keeps the share defined when nothing leaves VSSA, as with VSSA tied to VSS
+           "let footer_share_pct = 100 * i_footer_na / (i_footer_na + i_clamp_na + 1e-12)"]
     return out, " ".join(saves)
 
 
