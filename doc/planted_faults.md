@@ -13,6 +13,8 @@ A planted fault is a designer's slip, kept as a patch in tests/faults/ and appli
 | The switch driver's ISO pull-down (Miso_out_n, 10 um at L = 0.45 um, off in sleep with VDDC across it) typed as the thin-oxide sg13_lv_nmos | switch_driver_thin_oxide.patch | sleep_current_whole (at most 120 nA, ff) | 177.12 nA at ff, VDDC 139.17 nA, against 93.81 and 55.87 nA without it (the same run on a patched copy of the working tree before commit 35ec8a4, with the redesigned sense amplifier, after `make netlist`, 2026-12-27) |
 | The write driver's reset stack drawn without its via2 at (1.995, 6.47), so the latch's RESET_B stops on its metal2 pad under the ISO_B line and floats (layout/dubhe_column.tcl) | layout_reset_via_missing.patch, build `make layout` | lvs of the drawn column (signoff/dubhe_column.toml) | "caught by lvs:dubhe_column: 92 nets in the layout, 91 in the schematic; in the layout, port ISO_B lacks 1 sg13_lv_nmos gate, 1 sg13_lv_pmos gate", in 5 s (`signoff run signoff/dubhe_column.toml --only faults -j 1` on a copy of commit e8d77c6 with the entry added, 2026-12-27) |
 
+With the thick-oxide power switch, array_vssa_to_vss gave no figure in the CI attempt of commit 6ce26d8: with VSSA tied to VSS neither the footer nor the clamp carries current, and the retention bench's footer share divided 0 by 0. The bench now adds 1e-12 nA to the divisor, and the patched copy of commit 5138d86 gave 202.13 nA at ff (`signoff sim signoff/dubhe.toml retention --corner ff -j 1`, 2026-12-27), which fails the row.
+
 ## The circuit fault that moves a figure of the model
 
 footer_thin_oxide.patch types the footer's model in the power switch's schematic as sg13_lv_nmos, keeping the thick-oxide footer's 246 um, 41 fingers and L = 0.45 um. The footer is off in sleep, and a thin-oxide device of that width leaks far more than the array: its off current carries the array's current to VSS at a far lower VSSA than the clamp's, the off pull-downs lose their source bias, and the array's current from VDD rises about five times. The access bench's sleep sweep simulates the patched switch beside one bitcell and one column's bitline paths, so the slip moves the model's footer current, its sleep VSSA and with them its retention current. The retention bench probes the footer by the model that the schematic names, so the fault's build writes the benches again (`make netlist benches`). In CI the fault is entered against the retention row on the transistors, which it fails at ff; the model's figures below are those of the access bench on a patched copy.
