@@ -24,4 +24,4 @@ Each failing deck ran past its failing point when cut short by a stop time or a 
 
 ## Fix
 
-func and wake carry the time-step grid again, which the design note Wake at ss stops with the flow's sequencer netlist had removed for run time, with a tail of breakpoints every 4 ns from 40 to 800 ns after each sequencer step, so that no step is longer than 4 ns while VDDP moves; the other benches keep their grid unchanged. The sense amplifier is the landed one. func starts the always-on nets (ISO_S, HDR_S, FTR_S, ISO, HDR_B, FTR, ISO_B) in the sequencer's reset state, as its supplies start at VDD. The macro is unchanged by the bench changes. func with all three changes had not yet been run to the end at every corner when this note was written. The run times are longer than without the grid: 43 to 44 minutes each for func under CI's load.
+func and wake carry the time-step grid again, which the design note Wake at ss stops with the flow's sequencer netlist had removed for run time, with a tail of breakpoints every 4 ns from 40 to 800 ns after each sequencer step, so that no step is longer than 4 ns while VDDP moves; the other benches keep their grid unchanged. The sense amplifier is the landed one. func starts the always-on nets (ISO_S, HDR_S, FTR_S, ISO, HDR_B, FTR, ISO_B) in the sequencer's reset state, as its supplies start at VDD. The macro is unchanged by the bench changes. With all three, func read back 512 bits with both holds settled at all five corners (`signoff sim signoff/dubhe.toml func --corner tt,ss,ff,sf,fs -j 5`, commit 5138d86, 2026-12-27, about 40 minutes each, five at a time). The run times are longer than without the grid: 43 to 44 minutes each for func under CI's load.
