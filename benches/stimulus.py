@@ -9,6 +9,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import cell_netlist  # noqa: E402
+
 PERIOD = 20e-9
 EDGE = 100e-12
 GRID_STEP = 50e-12
@@ -702,26 +705,14 @@ def metered_top(source=TOP):
     two nets renamed per instance; its instance names are the same, so every probe still holds.
     The meters are resistors: a 0 V source in each VDDC branch made the run several times slower
     (design note Retention bench meters)."""
-    lines, body = [], []
-    inside = False
-    for raw in Path(source).read_text().splitlines():
-        line = raw.split(";")[0].rstrip()
-        if line.lower().startswith(".subckt dubhe_retain "):
-            inside = True
-        if not inside or not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            body[-1] += " " + line[1:].strip()
-        else:
-            body.append(line.strip())
-        if line.lower().startswith(".ends"):
-            break
-    if not inside or not body[-1].lower().startswith(".ends"):
-        raise SystemExit(f"no subcircuit dubhe_retain in {source}")
-    header, instances = body[0].split(), body[1:-1]
+    try:
+        ports, instances = cell_netlist.subcircuit(Path(source).read_text(), "dubhe_retain")
+    except cell_netlist.NetlistError as error:
+        raise SystemExit(f"{source}: {error}")
+    lines = []
     meters = {net: [] for net in METERED}
     lines.append(" ".join(["*", "top level of spice/dubhe_retain.sp with a 1 milliohm meter on each VDDC and ISO pin"]))
-    lines.append(" ".join([header[0], "dubhe_retain_metered"] + header[2:]))
+    lines.append(" ".join([".subckt", "dubhe_retain_metered", *ports]))
     for instance in instances:
         tokens = instance.split()
         if not tokens[0].lower().startswith("x"):
