@@ -1,6 +1,6 @@
 # dubhe-retain
 
-dubhe-retain is a 16-word by 16-bit SRAM hard macro on IHP SG13G2, built from sg13_lv transistors, with sg13_hv transistors in the power switch, the switch driver and the always-on clamps, that keeps a power-management chip's trim and sequencer state through sleep. In power-down an always-on sequencer isolates the macro by clamps, opens the PMOS header so that the periphery supply VDDP collapses, and opens the NMOS footer so that two diode-connected NMOS in series raise the array source VSSA. Wake retraces the same steps: footer on, header on, isolation off. Accesses are single-edge at up to 50 MHz. Asleep, VDD and VDDC together draw under 120 nA at ff, 1.32 V and 70 C (doc/sleep_current.md).
+dubhe-retain is a 16-word by 16-bit SRAM hard macro on IHP SG13G2, built from sg13_lv transistors, with sg13_hv transistors in the power switch, the switch driver and the always-on clamps, that keeps a power-management chip's trim and sequencer state through sleep. In power-down an always-on sequencer isolates the macro by clamps, opens the PMOS header so that the periphery supply VDDP collapses, and opens the NMOS footer so that two diode-connected NMOS in series raise the array source VSSA. Wake retraces the same steps: footer on, header on, isolation off. Accesses are single-edge at up to 50 MHz. Asleep, VDD and VDDC together draw under 120 nA at ff, 1.32 V and 70 C: 98.42 nA in the retention bench of the CI attempt of commit 6ce26d8 (doc/sleep_current.md).
 
 The leaf cells are xschem schematics in xschem/. Everything above them is hand-written SPICE in spice/. One bit column (16 bitcells, precharge, write driver and sense amplifier) is drawn by a Magic Tcl script in layout/, and every whole-macro bench simulates sixteen copies of its extracted netlist. The sequencer is SystemVerilog in rtl/, taken through the kit's stock OpenROAD flow by the scripts in flow/ and written out from the flow's final netlist as a SPICE netlist. The read-margin model is Python in model/.
 
@@ -46,7 +46,7 @@ The leaf cells are xschem schematics in xschem/. Everything above them is hand-w
 
 ## Results
 
-The sleep-current design now in the tree (isolation by clamps, the switch driver, the lean sequencer and the thick-oxide power switch) has not yet passed a clean-clone CI run: in its attempts of 2026-12-27 func stopped with a time-step failure at sf and then at ff (design notes Non-convergence with the thick-oxide isolation and Sense amplifier cleared by ISO_B). Its sleep figures, VDD plus VDDC 98.42 nA at ff, are in doc/sleep_current.md. The table below is the last sign-off that passed, on the circuits before it.
+The sleep-current design now in the tree (isolation by clamps, the switch driver, the lean sequencer and the thick-oxide power switch) has not yet passed a clean-clone CI run: in its attempts of 2026-12-27 func stopped with a time-step failure at sf and then at ff (design notes Non-convergence with the thick-oxide isolation and Sense amplifier cleared by ISO_B). Its sleep figures, VDD plus VDDC 98.42 nA at ff (retention bench in the CI attempt of commit 6ce26d8, 2026-12-27), are in doc/sleep_current.md. The table below is the last sign-off that passed, on the circuits before it.
 
 Every figure below comes from one CI run: .ci/run on a clean clone of commit fb7d716, 2026-12-27, with an empty HOME, which ended with SIGNOFF PASS for signoff/dubhe_column.toml and signoff/dubhe.toml in 66.2 minutes on 8 cores (design note Bench run times). Later commits change documents, one comment line of signoff/dubhe.toml, and how the model and its sleep decks read their input files (commit 92a6938), which left the access bench's figures at ss unchanged in `signoff sim signoff/dubhe.toml access --corner ss` on a clean clone of 92a6938. "Extracted" means the whole macro with its sixteen columns simulated from the drawn column's extracted netlist and the rest from the schematics; "schematic" means the bitcell's schematic alone, or with the power switch for the hold margin.
 

@@ -1,6 +1,6 @@
 # dubhe-retain datasheet
 
-dubhe-retain is a 16-word by 16-bit single-port SRAM hard macro on IHP SG13G2, built from sg13_lv transistors, with sg13_hv transistors in the power switch, the switch driver and the always-on clamps, where a device sits in sleep with the always-on supply across it or on its gate. It holds a power-management chip's trim and sequencer state through sleep. In sleep an always-on sequencer isolates the periphery, turns the PMOS header off so that the periphery supply VDDP collapses, and turns the NMOS footer off so that a clamp of two diode-connected NMOS in series raises the array source VSSA to about 0.50 V at ff and 70 C (see Sleep). The bitcells then hold their data on the reduced cell supply VDD - VSSA, and the whole macro, VDD and VDDC together, draws within 120 nA at ff, 1.32 V and 70 C (see Sleep).
+dubhe-retain is a 16-word by 16-bit single-port SRAM hard macro on IHP SG13G2, built from sg13_lv transistors, with sg13_hv transistors in the power switch, the switch driver and the always-on clamps, where a device sits in sleep with the always-on supply across it or on its gate. It holds a power-management chip's trim and sequencer state through sleep. In sleep an always-on sequencer isolates the periphery, turns the PMOS header off so that the periphery supply VDDP collapses, and turns the NMOS footer off so that a clamp of two diode-connected NMOS in series raises the array source VSSA to about 0.50 V at ff and 70 C (497.8 mV in the retention bench of the CI attempt of commit 6ce26d8; see Sleep). The bitcells then hold their data on the reduced cell supply VDD - VSSA, and the whole macro, VDD and VDDC together, draws within 120 nA at ff, 1.32 V and 70 C (see Sleep).
 
 The sleep-current design (isolation by clamps, the switch driver, the lean sequencer and the thick-oxide power switch) changed the circuits after commit fb7d716 and has not yet passed a clean-clone CI run (see Sleep, and the design note Non-convergence with the thick-oxide isolation). The section Sleep, the hold-margin table and the Power-down text give this design's own runs, each named. Every other figure in this datasheet comes from a run on commit fb7d716, on the circuits before that change, and is taken again once a CI run of the new design passes. These runs are the CI run of fb7d716 and the own runs retention_ff, hold_sleep and read_margin_fs, all listed under Runs. The bit column is drawn (see Layout), and every whole-macro bench simulates sixteen copies of its extracted netlist, which carries the column's own bitline, wordline and supply wiring as capacitance. The decoder, timing block, isolation gates, sequencer, switch and isolation drivers and power switch are simulated from their SPICE netlists with the kit's models and junction areas, as the sign-off notes of each run state. The sequencer's netlist is the one written from the OpenROAD flow, with its port and clock buffers. The bitcell benches (read margin, hold margin and the margin model) simulate the bitcell's schematic. Each figure names its source (extracted column, schematic or model) and the run that made it.
 
@@ -132,7 +132,7 @@ The sequencer is a four-state ladder clocked by CLK. Each rising edge with PD hi
 | 1 periphery off | 1 | 1 | 1 | 0 | VDDP collapsing |
 | 0 sleep | 1 | 0 | 1 | 0 | VSSA on the clamp, data retained |
 
-The sequencer's ISO, HDR_B and FTR outputs reach the macro through the switch driver on VDDC, a leaf of two-stage buffers whose devices are thick oxide wherever they are off in sleep with VDDC across them or on in sleep with their gate high; it also makes ISO_B from ISO. Each edge settles within about 2.5 ns at ss into the macro's loads. ISO_B holds the sixteen write-data latches of the write drivers and the timing block's latches in reset while ISO is high, and ISO clears each sense amplifier's output latch to Q = 0, so they leave that state only when ISO falls at the third edge of a wake, a cycle after the header has powered VDDP.
+The sequencer's ISO, HDR_B and FTR outputs reach the macro through the switch driver on VDDC, a leaf of two-stage buffers whose devices are thick oxide wherever they are off in sleep with VDDC across them or on in sleep with their gate high; it also makes ISO_B from ISO. Each edge settles within about 2.5 ns at ss into the macro's loads (the cell's own decks with those loads lumped, 2026-12-27). ISO_B holds the sixteen write-data latches of the write drivers and the timing block's latches in reset while ISO is high, and ISO clears each sense amplifier's output latch to Q = 0, so they leave that state only when ISO falls at the third edge of a wake, a cycle after the header has powered VDDP.
 
 Isolation is by clamps. Each array control (WLEN_I, WEN_I, SAE_I, PCH_B) and each Q pin is driven by a gate on VDDP that ISO_B forces to 0, and is held at 0 by an always-on thick-oxide NMOS to VSS whose gate is ISO, as each wordline is by its row driver's clamp. While VDDP is up and ISO is high the gate and the clamp agree; once VDDP has collapsed the clamp alone holds the net. As VDDP ramps up at wake with ISO high, a buffer's output stage can turn on before its input stage has settled, and the clamp holds the net: the wake bench prints the highest voltage on any isolated net while ISO is high (row isolation_held, at most 100 mV) and the largest clamp current.
 
