@@ -46,7 +46,7 @@ The leaf cells are xschem schematics in xschem/. Everything above them is hand-w
 
 ## Results
 
-The sleep-current design now in the tree (isolation by clamps, the switch driver, the lean sequencer and the thick-oxide power switch) passed the CI run that landed it, on a clean clone of commit 60517d4 in 4081 s; that run's folders were not kept. Its sleep figures, VDD plus VDDC 98.42 nA at ff (retention bench in the CI attempt of commit 6ce26d8, 2026-12-27), are in doc/sleep_current.md. The 10 MHz read current below is that of the circuits now in the tree (`signoff sim signoff/dubhe.toml read_power --corner tt` on commit 60517d4, 2026-12-28). The other figures are from the last sign-off whose folders were kept, on the circuits before it.
+The sleep-current design now in the tree (isolation by clamps, the switch driver, the lean sequencer and the thick-oxide power switch) passed the CI run that landed it, on a clean clone of commit 60517d4 in 4081 s; that run's folders were not kept. Its sleep figures, VDD plus VDDC 98.42 nA at ff (retention bench in the CI attempt of commit 6ce26d8, 2026-12-27), are in doc/sleep_current.md. The 10 MHz read current below is that of the circuits now in the tree (`signoff sim signoff/dubhe.toml read_power --corner tt` on commit 60517d4, 2026-12-28). The other figures are from the CI run of fb7d716, on the circuits before it, and have not been taken again.
 
 Every figure below but the 10 MHz read current comes from one CI run: .ci/run on a clean clone of commit fb7d716, 2026-12-27, with an empty HOME, which ended with SIGNOFF PASS for signoff/dubhe_column.toml and signoff/dubhe.toml in 66.2 minutes on 8 cores (design note Bench run times). Later commits change documents, one comment line of signoff/dubhe.toml, and how the model and its sleep decks read their input files (commit 92a6938), which left the access bench's figures at ss unchanged in `signoff sim signoff/dubhe.toml access --corner ss` on a clean clone of 92a6938. "Extracted" means the whole macro with its sixteen columns simulated from the drawn column's extracted netlist and the rest from the schematics; "schematic" means the bitcell's schematic alone, or with the power switch for the hold margin.
 

@@ -340,7 +340,7 @@ The picture is drawn by sim/plots/column_layout.py (`make plots`) from the GDS t
 
 ## Results
 
-Every figure below but the 10 MHz read current comes from the CI run of fb7d716 (see Runs), read from its sign-off folders' spec/values.csv and report.json and from the CI log. That run ended with SIGNOFF PASS for signoff/dubhe_column.toml and signoff/dubhe.toml and exit 0, in 3970 s (66.2 minutes) on 8 cores (design note Bench run times, section The CI run). "Extracted" means the whole macro with its sixteen columns simulated from the drawn column's extracted netlist and the other blocks from their SPICE netlists. "Schematic" means the bitcell's schematic alone, with the power switch for the hold margin. The sign-off's table writes "met on the schematic" for these rows and its values.csv names their netlist "schematic", although the decks of the whole-macro benches include the extracted column (their cells.spice opens with "dubhe_column, extracted by Magic"). The worst figure is the worst over the corners that the row runs. The 10 MHz read current is that of the circuits now in the tree, from own run read_power_tt (see Runs).
+Every figure below but the 10 MHz read current comes from the CI run of fb7d716 (see Runs), read from its sign-off folders' spec/values.csv and report.json and from the CI log. That run ended with SIGNOFF PASS for signoff/dubhe_column.toml and signoff/dubhe.toml and exit 0, in 3970 s (66.2 minutes) on 8 cores (design note Bench run times, section The CI run). "Extracted" means the whole macro with its sixteen columns simulated from the drawn column's extracted netlist and the other blocks from their SPICE netlists. "Schematic" means the bitcell's schematic alone, with the power switch for the hold margin. The sign-off's table writes "met on the schematic" for these rows and its values.csv names their netlist "schematic", although the decks of the whole-macro benches include the extracted column (their cells.spice opens with "dubhe_column, extracted by Magic"). The worst figure is the worst over the corners that the row runs.
 
 | Row | Limit | Worst figure | At | Source | Status |
 |---|---|---:|---|---|---|
