@@ -45,7 +45,7 @@ build/.xschem-home:
 	touch $@
 
 # whole-macro benches, typed out by benches/stimulus.py
-STIMULUS_BENCHES := func access read_power wake retention startup
+STIMULUS_BENCHES := func access read_power read_power_fine_step wake retention startup
 HOLD := 100e-3
 
 benches: build/dubhe_bitcell.spice

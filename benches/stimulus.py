@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Types out the whole-macro benches (func, access, read_power, wake, retention, startup).
+"""Types out the whole-macro benches (func, access, read_power and its copy with a finer time step,
+wake, retention, startup).
 
 Each deck is plain ngspice; this script only writes the long PWL vectors and the
 per-bit checks that nobody should type by hand. Run `make benches` after editing it.
@@ -23,6 +24,11 @@ TAIL_SPAN = 800e-9
 LAUNCH = 0.3e-9
 RAMP_POINTS = 160
 RAMP_STEP = 0.25e-9
+# read_power: one clock period
+READ_POWER_STEP = 100e-9
+# read_power_fine_step, the check on read_power's step; a halved 100 ns bound would write the
+# same run, since ngspice takes no step that long in this deck
+READ_POWER_FINE_STEP = 0.25e-9
 WORDS = 16
 BITS = 16
 
@@ -495,10 +501,16 @@ def read_power_bench():
     return s
 
 
-def write_read_power(path):
+def write_read_power(path, fine=False):
+    """With `fine`, the same deck with the largest time step READ_POWER_FINE_STEP, for the goal
+    that holds the two read currents within 1 %."""
     s = read_power_bench()
-    out = with_preload(netlist(s, "dubhe-retain read_power: continuous reads at 10 MHz", "read_power"),
-                       checkerboard)
+    if fine:
+        title, note = ("dubhe-retain read_power_fine_step: continuous reads at 10 MHz, with a finer largest"
+                       " time step"), "read_power_fine_step"
+    else:
+        title, note = "dubhe-retain read_power: continuous reads at 10 MHz", "read_power"
+    out = with_preload(netlist(s, title, note), checkerboard)
     first = s.reads[2][0]
     last = s.reads[-2][0]
     body = read_checks(s, offset=50e-9)
@@ -508,7 +520,8 @@ def write_read_power(path):
              "let i_vdd_array_ua = abs(ivdd) * 1e6",
              "let i_vddc_ua = abs(ivddc) * 1e6",
              "print i_vdd_ua i_vdd_array_ua i_vddc_ua bits_correct"]
-    out += control(s, 0, body, "i(vvdd) i(vvddc)")
+    step = READ_POWER_FINE_STEP if fine else READ_POWER_STEP
+    out += control(s, 0, body, "i(vvdd) i(vvddc)", step=step)
     Path(path).write_text("\n".join(out) + "\n")
 
 
@@ -838,7 +851,8 @@ def write_startup(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["func", "access", "read_power", "wake", "retention", "startup"])
+    parser.add_argument("bench", choices=["func", "access", "read_power", "read_power_fine_step", "wake",
+                                          "retention", "startup"])
     parser.add_argument("--hold", type=float, default=20e-3)
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
@@ -848,6 +862,8 @@ def main(argv=None):
         write_access(args.out)
     elif args.bench == "read_power":
         write_read_power(args.out)
+    elif args.bench == "read_power_fine_step":
+        write_read_power(args.out, fine=True)
     elif args.bench == "wake":
         write_wake(args.out, args.hold)
     elif args.bench == "retention":

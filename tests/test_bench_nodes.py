@@ -21,7 +21,7 @@ EXTRACTED = ROOT / "build" / "extracted" / "dubhe_column.spice"
 HAND_WRITTEN = ["spice/dubhe_retain.sp", "spice/dubhe_array.sp", "spice/dubhe_decoder.sp", "spice/dubhe_isolation.sp"]
 LEAVES = ["dubhe_bitcell", "dubhe_precharge", "dubhe_write_driver", "dubhe_sense_amp", "dubhe_predecoder",
           "dubhe_row_driver", "dubhe_timing", "dubhe_power_switch", "dubhe_switch_driver"]
-MACRO_BENCHES = ["func", "access", "read_power", "wake", "retention", "startup"]
+MACRO_BENCHES = ["func", "access", "read_power", "read_power_fine_step", "wake", "retention", "startup"]
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
 
