@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Types out the whole-macro benches (func, access, read_power and its copy with a finer time step,
-wake, retention, startup).
+"""Types out the whole-macro benches (func, access, read_power and its copy with the largest time step
+halved, wake, retention, startup).
 
 Each deck is plain ngspice; this script only writes the long PWL vectors and the
 per-bit checks that nobody should type by hand. Run `make benches` after editing it.
@@ -24,11 +24,10 @@ TAIL_SPAN = 800e-9
 LAUNCH = 0.3e-9
 RAMP_POINTS = 160
 RAMP_STEP = 0.25e-9
-# read_power: one clock period
-READ_POWER_STEP = 100e-9
-# read_power_fine_step, the check on read_power's step; a halved 100 ns bound would write the
-# same run, since ngspice takes no step that long in this deck
-READ_POWER_FINE_STEP = 0.25e-9
+# read_power: a step bound of one clock period read the current 18 % low
+READ_POWER_STEP = 0.5e-9
+# read_power_fine_step, the check on read_power's step
+READ_POWER_FINE_STEP = READ_POWER_STEP / 2
 WORDS = 16
 BITS = 16
 
@@ -502,12 +501,13 @@ def read_power_bench():
 
 
 def write_read_power(path, fine=False):
-    """With `fine`, the same deck with the largest time step READ_POWER_FINE_STEP, for the goal
-    that holds the two read currents within 1 %."""
+    """With `fine`, the same deck with its largest time step halved, for the goal that holds the
+    two read currents within 1 %. A bound above the steps that ngspice takes anyway halves to the
+    same run: 100 ns and 50 ns printed the same figure."""
     s = read_power_bench()
     if fine:
-        title, note = ("dubhe-retain read_power_fine_step: continuous reads at 10 MHz, with a finer largest"
-                       " time step"), "read_power_fine_step"
+        title, note = ("dubhe-retain read_power_fine_step: continuous reads at 10 MHz, the largest time step"
+                       " of read_power halved"), "read_power_fine_step"
     else:
         title, note = "dubhe-retain read_power: continuous reads at 10 MHz", "read_power"
     out = with_preload(netlist(s, title, note), checkerboard)
