@@ -385,6 +385,13 @@ current rather than a miss, is taken up with the sleep-current work.
      - make sim builds the netlists and the layout before its run; the README
        gives its run time.
      - make sim on a fresh clone with an empty HOME (README, Commands).
+   * - D7
+     - read_power let its steps grow to a clock period, so its average lost
+       charge after each edge: 32.88 against 40.19 uA.
+     - medium
+     - Largest step 0.5 ns.
+     - Goal read_current_step_error_pct against read_power_fine_step, the step
+       halved.
 
 Review of the sleep-current plan
 --------------------------------

@@ -46,7 +46,7 @@ The leaf cells are xschem schematics in xschem/. Everything above them is hand-w
 
 ## Results
 
-The sleep-current design now in the tree (isolation by clamps, the switch driver, the lean sequencer and the thick-oxide power switch) passed the CI run that landed it, on a clean clone of commit 60517d4 in 4081 s; that run's folders were not kept. Its sleep figures, VDD plus VDDC 98.42 nA at ff (retention bench in the CI attempt of commit 6ce26d8, 2026-12-27), are in doc/sleep_current.md. The 10 MHz read current below is that of the circuits now in the tree (`signoff sim signoff/dubhe.toml read_power --corner tt` on commit 60517d4, 2026-12-28). The other figures are from the CI run of fb7d716, on the circuits before it, and have not been taken again.
+The sleep-current design now in the tree (isolation by clamps, the switch driver, the lean sequencer and the thick-oxide power switch) passed the CI run that landed it, on a clean clone of commit 60517d4 in 4081 s; that run's folders were not kept. Its sleep figures, VDD plus VDDC 98.42 nA at ff (retention bench in the CI attempt of commit 6ce26d8, 2026-12-27), are in doc/sleep_current.md. The 10 MHz read current below is that of the circuits now in the tree, with the read_power deck's largest time step of 0.5 ns (`signoff sim signoff/dubhe.toml read_power --corner tt` on commit c7845c7, 2026-12-28). The other figures are from the CI run of fb7d716, on the circuits before it, and have not been taken again.
 
 Every figure below but the 10 MHz read current comes from one CI run: .ci/run on a clean clone of commit fb7d716, 2026-12-27, with an empty HOME, which ended with SIGNOFF PASS for signoff/dubhe_column.toml and signoff/dubhe.toml in 66.2 minutes on 8 cores (design note Bench run times). Later commits change documents, one comment line of signoff/dubhe.toml, and how the model and its sleep decks read their input files (commit 92a6938), which left the access bench's figures at ss unchanged in `signoff sim signoff/dubhe.toml access --corner ss` on a clean clone of 92a6938. "Extracted" means the whole macro with its sixteen columns simulated from the drawn column's extracted netlist and the rest from the schematics; "schematic" means the bitcell's schematic alone, or with the power switch for the hold margin.
 
@@ -63,7 +63,7 @@ Every figure below but the 10 MHz read current comes from one CI run: .ci/run on
 | Retention current (stretch) | at most 80 nA | 53.55 nA | ff | extracted | met |
 | Sequencer and isolation current on VDDC (reported) | none | 295.96 nA | ff | extracted | reported |
 | Wake request to first valid read | at most 100 ns | 83.23 ns | ss | extracted | met |
-| Supply current, VDD plus VDDC, continuous reads at 10 MHz (own run of commit 60517d4) | at most 50 uA | 32.88 uA | tt | extracted | met |
+| Supply current, VDD plus VDDC, continuous reads at 10 MHz (own run of commit c7845c7) | at most 50 uA | 40.19 uA | tt | extracted | met |
 | Sense-amplifier offset sigma (30 samples) | at most 12 mV | 6.88 mV | ff | extracted | met |
 | Reset release to READY after a supply ramp | at most 100 ns | 60.84 ns | ss | extracted | met |
 | Real-number model's read access against the transistors | at most 15 % | 2.44 % | ss | model against extracted | met |
@@ -107,6 +107,7 @@ The project's configuration adds rows and goals of its own:
 | Model's VDDC current against the retention bench's (goal) | at most 15 % | 0.48 % | ff | model against extracted | met |
 | Model's footer settling against the wake bench's (goal) | at most 20 % | 12.87 % | ss | model against extracted | met |
 | Model's header settling against the wake bench's (goal) | at most 20 % | 4.47 % | ss | model against extracted | met |
+| 10 MHz read current with read_power's largest time step halved, against the read-current row (goal; own runs of commits e52d417 and c7845c7) | at most 1 % | 0.091 % | tt | extracted | met |
 
 The five planted faults each failed their check in the same run: the write-data latch's reset via left out of the drawn column (lvs of dubhe_column: "port ISO_B lacks 1 sg13_lv_nmos gate, 1 sg13_lv_pmos gate"), the footer typed ten times too wide (retention 164.67 nA), every column's VSSA joined to VSS (213.16 nA), the VDDP discharge gated by FTR (read current 149.07 uA) and the sequencer's header and footer swapped (12171 failures). signoff/pending is empty.
 

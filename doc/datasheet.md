@@ -269,7 +269,7 @@ The worst figure is the worst over the corners that the run simulated. Where a r
 | Bitline split at sense enable | 1167 mV | 1011 mV | sf | extracted column | CI run of fb7d716 |
 | VSSA peak during a read of all 16 columns | 11.83 mV | 16.76 mV | ff | extracted column | CI run of fb7d716 |
 | VDDP droop below VDD during reads | 7.89 % | 8.46 % | ff | extracted column | CI run of fb7d716 |
-| Supply current, VDD plus VDDC, continuous reads at 10 MHz | 32.88 uA | | tt only | extracted column | own run read_power_tt |
+| Supply current, VDD plus VDDC, continuous reads at 10 MHz | 40.19 uA | | tt only | extracted column | own run read_power_step_tt |
 | Retention current at the VDD pin | | 53.55 nA | ff only | extracted column | CI run of fb7d716 |
 | Retention current at the VDD pin, from the real-number model | 1.72 nA | 54.54 nA | ff | model against the extracted column | CI run of fb7d716 |
 | Sequencer and isolation current on VDDC | | 295.96 nA | ff only | extracted column | CI run of fb7d716 |
@@ -288,7 +288,7 @@ The worst figure is the worst over the corners that the run simulated. Where a r
 
 "Only" marks a row that the specification or the project's configuration sets at one corner.
 
-The 10 MHz read current is VDD plus VDDC averaged over the middle four of eight reads that alternate words 0 and 1 of the checkerboard, so that every Q bit toggles each cycle, with a 100 ns period and each Q on an sg13g2_inv_1 and 5 fF; 32.08 uA of it is drawn on VDD and 0.81 uA on VDDC (own run read_power_tt).
+The 10 MHz read current is VDD plus VDDC averaged over the middle four of eight reads that alternate words 0 and 1 of the checkerboard, so that every Q bit toggles each cycle, with a 100 ns period and each Q on an sg13g2_inv_1 and 5 fF; 39.40 uA of it is drawn on VDD and 0.79 uA on VDDC (own run read_power_step_tt). The deck's largest time step is 0.5 ns. With that step halved the figure is 40.23 uA (own run read_power_fine_step_tt), 0.091 % higher, and the goal read_current_step_error_pct holds the two within 1 %.
 
 ### Read margin
 
@@ -355,7 +355,7 @@ Every figure below but the 10 MHz read current comes from the CI run of fb7d716 
 | Retention current (stretch) | at most 80 nA | 53.55 nA | ff | extracted | met |
 | Sequencer and isolation current on VDDC (reported) | none | 295.96 nA | ff | extracted | reported |
 | Wake request to first valid read | at most 100 ns | 83.23 ns | ss | extracted | met |
-| Supply current, VDD plus VDDC, continuous reads at 10 MHz (own run read_power_tt) | at most 50 uA | 32.88 uA | tt | extracted | met |
+| Supply current, VDD plus VDDC, continuous reads at 10 MHz (own run read_power_step_tt) | at most 50 uA | 40.19 uA | tt | extracted | met |
 | Sense-amplifier offset sigma (30 samples) | at most 12 mV | 6.88 mV | ff | extracted | met |
 | Reset release to READY after a supply ramp | at most 100 ns | 60.84 ns | ss | extracted | met |
 | Real-number model's read access against the transistors | at most 15 % | 2.44 % | ss | model against extracted | met |
@@ -432,20 +432,21 @@ signoff/pending is empty at commit fb7d716.
 
 ## Runs
 
-Every run below but read_power_tt was made on the benches and circuits of commit fb7d716. In all of them the sequencer's netlist is the one written from the OpenROAD flow with its port and clock buffers, the switch and isolation drivers (sg13g2_buf_8 on ISO, sg13g2_buf_4 on HDR_B, sg13g2_buf_8 on FTR and sg13g2_inv_2 for ISO_B, all on VDDC) are in the macro, and the write-data latches are reset by ISO_B. func and wake run without the time-step grid and with trtol 3 in their own decks (failure note Wake at ss stops with the flow's sequencer netlist, section The time-step grid removed). access, read_power, retention and startup keep the grid. Own run read_power_tt was made on commit 60517d4, whose circuits are those of the sleep-current design (isolation by clamps, the switch driver, the lean sequencer and the thick-oxide power switch); its read_power deck keeps the grid.
+Every run below but read_power_step_tt and read_power_fine_step_tt was made on the benches and circuits of commit fb7d716. In all of them the sequencer's netlist is the one written from the OpenROAD flow with its port and clock buffers, the switch and isolation drivers (sg13g2_buf_8 on ISO, sg13g2_buf_4 on HDR_B, sg13g2_buf_8 on FTR and sg13g2_inv_2 for ISO_B, all on VDDC) are in the macro, and the write-data latches are reset by ISO_B. func and wake run without the time-step grid and with trtol 3 in their own decks (failure note Wake at ss stops with the flow's sequencer netlist, section The time-step grid removed). access, read_power, retention and startup keep the grid. The own runs read_power_step_tt and read_power_fine_step_tt were made on the circuits of the sleep-current design (isolation by clamps, the switch driver, the lean sequencer and the thick-oxide power switch), and their decks keep the grid.
 
 | Run | What was run | Started (UTC) | Folder | Source |
 |---|---|---|---|---|
 | CI run of fb7d716 | `.ci/run` on a clean clone of commit fb7d716, 2026-12-27, with an empty HOME, beside a copy of shared/, on 8 cores. It ended with SIGNOFF PASS for both configurations and exit 0 in 3970 s | `signoff run signoff/dubhe_column.toml` at 07:29:44, `signoff run signoff/dubhe.toml` at 07:31:25 | build/signoff/dubhe_column and build/signoff/dubhe of the CI clone, and the CI log | extracted column, schematic bitcell, and the models |
 | own run retention_ff | `signoff sim signoff/dubhe.toml retention --corner ff --at temp=0,27,70 -j 3 --out retention_ff`, 2026-12-27 | 08:36:18 | retention_ff | extracted column |
 | own run hold_sleep | `signoff sim signoff/dubhe.toml hold_sleep --corner tt,ss,ff,sf,fs --samples 0 -j 2 --out hold_sleep`, 2026-12-27 | 08:36:19 | hold_sleep | schematic bitcell and power switch |
-| own run read_power_tt | `signoff sim signoff/dubhe.toml read_power --corner tt -j 1 --out read_power_tt` on commit 60517d4, 2026-12-28, alone on the machine, 324 s | 01:20:03 | read_power_tt | extracted column |
+| own run read_power_step_tt | `signoff sim signoff/dubhe.toml read_power --corner tt -j 1 --out read_power_step_tt` on the read_power deck of commit c7845c7, before that commit's edits to comments and time-outs, 2026-12-28, alone on the machine, 424 s | 07:41:23 | read_power_step_tt | extracted column |
+| own run read_power_fine_step_tt | `signoff sim signoff/dubhe.toml read_power_fine_step --corner tt -j 1 --out read_power_fine_step_tt` on commit e52d417, whose read_power_fine_step deck differs from that of c7845c7 only in its title line, 2026-12-28, alone on the machine, 629 s | 07:30:07 | read_power_fine_step_tt | extracted column |
 | own run read_margin_fs | `signoff sim signoff/dubhe.toml read_margin margin_model --corner fs -j 2 --out read_margin_fs`, 2026-12-27 | 08:38:34 | read_margin_fs | schematic bitcell, and the margin model |
 | rerun of read_margin_fs, sample 1 | sample 1's deck with eight lines added, run in ngspice in the copy read_margin_fs_cells (see Read margin), 2026-12-27 | 08:42:23 | read_margin_fs_cells | schematic bitcell |
 
 In the CI run, `make check` first rebuilt the netlists, the layout and the sequencer's netlist, found the committed benches and rtl/dubhe_sequencer.spice unchanged, extracted the column and passed 315 tests, and then ran the two sign-offs one after the other. The spec check of signoff/dubhe.toml took 3326 s and its faults check 393 s.
 
-The own runs retention_ff, hold_sleep and read_margin_fs were made in a fresh clone of the repository at commit fb7d716, and read_power_tt in an unchanged checkout of commit 60517d4, each with its folder outside the repository, after `make netlist layout`. The figures of the first three agree with the CI run where both ran the same bench. retention_ff at 70 C gave 53.55 nA, 412.5 mV and 295.96 nA, hold_sleep at ss and ff gave the CI run's 251.6 and 357.7 mV, and read_margin_fs gave the CI run's figures at fs.
+The own runs retention_ff, hold_sleep and read_margin_fs were made in a fresh clone of the repository at commit fb7d716, and read_power_step_tt and read_power_fine_step_tt in the working repository with the decks of commits c7845c7 and e52d417, each with its folder outside the repository, after `make netlist layout`. The figures of the first three agree with the CI run where both ran the same bench. retention_ff at 70 C gave 53.55 nA, 412.5 mV and 295.96 nA, hold_sleep at ss and ff gave the CI run's 251.6 and 357.7 mV, and read_margin_fs gave the CI run's figures at fs.
 
 The PNG files in doc/ were drawn on 2026-12-27 by `make plots`, which runs sim/plots/datasheet_plots.py on the roots of sign-off run folders and sim/plots/column_layout.py on the built column. The script refuses a bench that it finds under two roots, and the CI folder holds retention at ff, hold_sleep at ss and read_margin at fs, so the plots were drawn by three commands in the project's root. CI stands for the root of the CI clone, and each other folder is the --out folder of its own run, kept outside the repository.
 

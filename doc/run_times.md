@@ -98,13 +98,14 @@ The schematic column is the figure of the dubhe-retain architecture, section Ben
 | access, with its block decks, the sleep decks and the model | 5, of which 1 for the sleep decks | 8.1 at most, the sleep decks 0.3 to 0.4 | 10.7 at most | |
 | model (floor) | 1 | 0.2 | 0.25 | |
 | startup | 2 | 5.1 | 4.6 | |
-| wake, retention, read_power | 5 | 6.5, 5.9 and 7.0 | 14.8, 7.2 and 8.5 | wake at ss 11.9, read_power at tt 5.4 |
+| wake, retention, read_power | 5 | 6.5, 5.9 and 7.0 | 14.8, 7.2 and 8.5 | wake at ss 11.9, read_power at tt 7.1 |
+| read_power_fine_step, not in the budget | | | | 10.5 at tt |
 | column_rw | 1 | 1.6 | 1.7 | |
 | sense_offset | 0.1 | 0.45 | 0.47 | |
 | hold_sleep | 0.2 | 0.9 | 1.0 | |
 | faults, their rows run again | 2.5 | 6.6 for the four together | 5.6 for the five together | |
 | whole CI on 8 cores | 90 (aim 60) | 66.2 | 81.2 | |
 
-The last column is `signoff sim signoff/dubhe.toml BENCH --corner C -j 1` alone on the machine, 2026-12-28: wake on commit 3f7d4b2 (design note Wake run time) and read_power on commit 60517d4 (the datasheet's own run read_power_tt). In the CI run of 3f7d4b2 func at 53.8 minutes is over its 40-minute line under load, and wake and read_power are over their 5-minute line alone, at 11.9 and 5.4 minutes; func was not run alone on this design; the whole run ended within CI's limit of 120 minutes and the 100 minutes that the section Bench time of the dubhe-retain architecture sets, but missed the 90 minutes of its section Other budgets by 8.8 minutes. The paragraph below is about the CI run of fb7d716.
+The last column is `signoff sim signoff/dubhe.toml BENCH --corner C -j 1` alone on the machine, 2026-12-28: wake on commit 3f7d4b2 (design note Wake run time), and read_power and read_power_fine_step with largest time steps of 0.5 and 0.25 ns on commits c7845c7 and e52d417 (the datasheet's own runs read_power_step_tt and read_power_fine_step_tt). In the CI run of 3f7d4b2 func at 53.8 minutes is over its 40-minute line under load, and wake and read_power are over their 5-minute line alone, at 11.9 and 7.1 minutes (read_power took 5.4 minutes alone with the 100 ns step of commit 60517d4); func was not run alone on this design; the whole run ended within CI's limit of 120 minutes and the 100 minutes that the section Bench time of the dubhe-retain architecture sets, but missed the 90 minutes of its section Other budgets by 8.8 minutes. The paragraph below is about the CI run of fb7d716.
 
 The run times above were taken with eight or more runs on eight cores, so each is between one and two times its time alone. func without the time-step grid took 38.8 minutes at most, against 57.7 with it in the CI run of e8d77c6 and under the 40-minute line of the budget. The whole CI run met its 90-minute target and ended within CI's limit of 120, but missed the aim of 60 minutes by 6.2 minutes and the specification's aim of 30 minutes by 36 minutes. func is the longest bench and sets the floor: its five runs took the first 39 minutes of the macro's sign-off on five cores while the other three worked through the rest of the locked rows' runs, and the crossings then ran last. The access, startup and read_power runs are each above their budget lines by about one and a half times under this load.
