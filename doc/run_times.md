@@ -106,6 +106,6 @@ The schematic column is the figure of the dubhe-retain architecture, section Ben
 | faults, their rows run again | 2.5 | 6.6 for the four together | 5.6 for the five together | |
 | whole CI on 8 cores | 90 (aim 60) | 66.2 | 81.2 | |
 
-The last column is `signoff sim signoff/dubhe.toml BENCH --corner C -j 1` alone on the machine, 2026-12-28: wake on commit 3f7d4b2 (design note Wake run time), and read_power and read_power_fine_step with largest time steps of 0.5 and 0.25 ns on commits c7845c7 and e52d417 (the datasheet's own runs read_power_step_tt and read_power_fine_step_tt). In the CI run of 3f7d4b2 func at 53.8 minutes is over its 40-minute line under load, and wake and read_power are over their 5-minute line alone, at 11.9 and 7.1 minutes (read_power took 5.4 minutes alone with the 100 ns step of commit 60517d4); func was not run alone on this design; the whole run ended within CI's limit of 120 minutes and the 100 minutes that the section Bench time of the dubhe-retain architecture sets, but missed the 90 minutes of its section Other budgets by 8.8 minutes. The paragraph below is about the CI run of fb7d716.
+The last column is `signoff sim signoff/dubhe.toml BENCH --corner C -j 1` alone on the machine, 2026-12-28: wake on commit 3f7d4b2 (design note Wake run time), and read_power and read_power_fine_step with largest time steps of 0.5 and 0.25 ns on commits c7845c7 and e52d417 (the datasheet's own runs read_power_step_tt and read_power_fine_step_tt). In the CI run of 3f7d4b2 func at 53.8 minutes is over its 40-minute line under load. Alone, wake and read_power are over their 5-minute line, at 11.9 and 7.1 minutes. read_power took 5.4 minutes alone with the 100 ns step of commit 60517d4; its 0.5 ns bound takes it from 3657 to 6480 time points. A coarser bound reads the current low (design review D7), so the overrun stands; the lever left, a fine bound only over the averaging window from 1000 to 1400 ns, was not tried. func was not run alone on this design. In the CI run of 3f7d4b2 the whole run ended within CI's limit of 120 minutes and the 100 minutes that the section Bench time of the dubhe-retain architecture sets, but missed the 90 minutes of its section Other budgets by 8.8 minutes. The clean-clone CI run of 1f73037, 2026-12-28, with read_power's 0.5 ns bound and read_power_fine_step, ended with SIGNOFF PASS for both configurations and exit 0 in 60.9 minutes (3653 s); in it read_power took 456 s, read_power_fine_step 629 s and func 2060 to 2130 s a corner. The paragraph below is about the CI run of fb7d716.
 
 The run times above were taken with eight or more runs on eight cores, so each is between one and two times its time alone. func without the time-step grid took 38.8 minutes at most, against 57.7 with it in the CI run of e8d77c6 and under the 40-minute line of the budget. The whole CI run met its 90-minute target and ended within CI's limit of 120, but missed the aim of 60 minutes by 6.2 minutes and the specification's aim of 30 minutes by 36 minutes. func is the longest bench and sets the floor: its five runs took the first 39 minutes of the macro's sign-off on five cores while the other three worked through the rest of the locked rows' runs, and the crossings then ran last. The access, startup and read_power runs are each above their budget lines by about one and a half times under this load.
